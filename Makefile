@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------------
+# Makefile      kobolt mixer benches, tests and sign-off
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/kobolt.toml
+PYTHON  ?= python3
+CORNER  ?= tt
+
+.PHONY: test gain bench signoff pending clean
+
+# unit tests of the tester procedure and measurements
+test:
+	$(PYTHON) -m pytest -q tests
+
+# main job: conversion gain at the typical corner
+gain:
+	signoff sim $(CONFIG) gain --corner $(CORNER)
+
+# any bench at one corner: make bench BENCH=trim CORNER=ss
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# whole sign-off, as CI runs it
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec .pytest_cache

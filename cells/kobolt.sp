@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* kobolt.sp      single-balanced OFF-overlap mixer, top level
+* ----------------------------------------------------------------------------
+
+.subckt kobolt vdd vss ibias rf lop lon trim4 trim3 trim2 trim1 trim0 ifp ifn vrep vg
+
+* transconductor and coupling
+xgm vdd vss ibias rf d cs nbias ncas g4 g4 kobolt_gm
+
+* switching pair and replica
+xpair cs gp gn ifp ifn vrep vss kobolt_pair
+
+* LO coupling and gate bias
+xlo lop lon gp gn vg vss kobolt_lo
+
+* V_G from the replica
+xvgbias vdd vss nbias ncas trim4 trim3 trim2 trim1 trim0 vrep vg vg kobolt_vgbias
+
+* IF load
+xload ifp ifn vss kobolt_load
+
+.ends kobolt

@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------------
+# test_measure.py      waveform measurements on signals with known answers
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from kobolt import measure
+
+F_LO = 1e9
+
+
+# tones
+def test_tone_amplitude_and_phase():
+    time = np.linspace(0, 20e-9, 20001)
+    values = 0.3 * np.cos(2 * np.pi * F_LO * time + 0.5) + 0.1 * np.cos(2 * np.pi * 3 * F_LO * time) + 0.05
+    result = measure.tone(time, values, F_LO, 10e-9, 20e-9)
+    assert abs(result) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(result) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_tone_rejects_partial_periods():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.sin(time), F_LO, 10e-9, 19.5e-9)
+
+
+def test_tone_rejects_window_outside_run():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.sin(time), F_LO, 15e-9, 25e-9)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "empty"])
+def test_tone_rejects_garbled_input(bad):
+    time = np.linspace(0, 20e-9, 2001)
+    values = np.sin(2 * np.pi * F_LO * time)
+    if bad == "nan":
+        values[100] = np.nan
+    elif bad == "short":
+        values = values[:-1]
+    else:
+        time, values = np.array([]), np.array([])
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, values, F_LO, 10e-9, 20e-9)
+
+
+def test_average_of_offset_sine():
+    time = np.linspace(0, 10e-9, 10001)
+    values = 1.7e-3 + 0.5e-3 * np.sin(2 * np.pi * F_LO * time) + 0.2e-3 * (time > 5e-9)
+    assert measure.average(time, values, 2e-9, 8e-9) == pytest.approx(1.8e-3, rel=1e-3)
+
+
+def test_average_rejects_window_outside_run():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, np.ones_like(time), 5e-9, 12e-9)
+
+
+# duty cycle
+def conduction(time, eta, crest_sign):
+    """A switch current whose time above 10% of its peak is exactly eta of the period."""
+    above = math.cos(math.pi * eta)          # sin level at which the current is 10% of peak
+    start = (above - 0.1) / 0.9              # sin level at which the current starts
+    wave = crest_sign * np.sin(2 * np.pi * F_LO * time)
+    return 200e-6 * np.clip((wave - start) / (1 - start), 0, None)
+
+
+def runs(eta1, eta2, capacitive=40e-6):
+    time = np.linspace(0, 8e-9, 16001)
+    gate_charge = capacitive * np.cos(2 * np.pi * F_LO * time)
+    biased = conduction(time, eta1, 1) + conduction(time, eta2, -1) + gate_charge
+    return (time, biased), (time, gate_charge)
+
+
+def test_duty_cycle_known_answer_with_capacitive_current():
+    biased, zero = runs(0.28, 0.32)
+    eta, eta1, eta2 = measure.duty_cycle(biased, zero, F_LO, 4e-9, 4)
+    assert eta == pytest.approx(0.30, abs=0.002)
+    assert eta1 == pytest.approx(0.28, abs=0.002)
+    assert eta2 == pytest.approx(0.32, abs=0.002)
+
+
+def test_capacitive_current_alone_would_read_high():
+    # without the zero run the gate charge current pushes eta far from 0.30
+    biased, _ = runs(0.30, 0.30)
+    silent = (biased[0], np.zeros_like(biased[0]))
+    eta, _, _ = measure.duty_cycle(biased, silent, F_LO, 4e-9, 4)
+    assert abs(eta - 0.30) > 0.02
+
+
+def test_duty_cycle_swapped_runs_read_zero():
+    biased, zero = runs(0.30, 0.30)
+    eta, _, _ = measure.duty_cycle(zero, biased, F_LO, 4e-9, 4)
+    assert eta == 0.0
+
+
+def test_duty_cycle_zero_drain_voltage_reads_zero():
+    _, zero = runs(0.30, 0.30)
+    assert measure.duty_cycle(zero, zero, F_LO, 4e-9, 4)[0] == 0.0
+
+
+def test_duty_cycle_rejects_short_run():
+    biased, zero = runs(0.30, 0.30)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(biased, zero, F_LO, 4e-9, 6)
+
+
+def test_duty_cycle_rejects_missing_run():
+    biased, _ = runs(0.30, 0.30)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycle(biased, (np.array([]), np.array([])), F_LO, 4e-9, 4)
+
+
+# settling
+def settling(tau, delay=1e-6, stop=20e-6):
+    time = np.linspace(0, stop, 200001)
+    return time, 0.3 * (1 - np.exp(-np.clip(time - delay, 0, None) / tau))
+
+
+def test_settle_time_of_exponential():
+    time, values = settling(1e-6)
+    expected = 1e-6 * math.log(100)        # 1% of the final value, measured from the delay
+    assert measure.settle_time(time, values, 1e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_rejects_unsettled_run():
+    time, values = settling(10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, values, 1e-6)
+
+
+def test_crossing_time_of_ramp():
+    time = np.linspace(0, 2e-6, 2001)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.8
+    assert measure.crossing_time(time, supply, 0.9 * 1.8) == pytest.approx(0.9e-6, rel=1e-3)
+
+
+def test_crossing_time_rejects_flat_supply():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(time, np.zeros_like(time), 1.0)
+
+
+# loops
+def probe_data(frequency, dc_gain, poles, source=1e3, load=10e3):
+    """Probe readings of an amplifier with gain G(s), output resistance source, into load."""
+    s = 2j * np.pi * frequency
+    gain = dc_gain / np.prod([1 + s / (2 * np.pi * pole) for pole in poles], axis=0)
+    drive = -(gain + source / load)
+    ratio = (gain + 1) * load / source
+    probe = ratio / (1 + ratio)
+    return drive, np.ones_like(drive), probe, gain * load / (load + source)
+
+
+def exact_margin(frequency, loop):
+    i = np.argmin(np.abs(np.abs(loop) - 1))
+    return 180 + np.degrees(np.angle(loop[i]))
+
+
+@pytest.mark.parametrize("second_pole", [2e6, 10e6, 50e6])
+def test_phase_margin_of_two_pole_loop(second_pole):
+    frequency = np.logspace(2, 10, 4001)
+    drive, back, probe, loop = probe_data(frequency, 1000, [1e4, second_pole])
+    gain = measure.loop_gain(drive, back, probe)
+    np.testing.assert_allclose(gain, loop, rtol=1e-9)
+    fine = np.logspace(2, 10, 400001)
+    expected = exact_margin(fine, probe_data(fine, 1000, [1e4, second_pole])[3])
+    assert measure.phase_margin(frequency, gain)[0] == pytest.approx(expected, abs=0.3)
+
+
+def test_phase_margin_rejects_positive_feedback():
+    frequency = np.logspace(2, 10, 401)
+    drive, back, probe, _ = probe_data(frequency, 1000, [1e4, 1e7])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -measure.loop_gain(drive, back, probe))
+
+
+def test_phase_margin_rejects_loop_without_crossing():
+    frequency = np.logspace(2, 4, 41)
+    drive, back, probe, _ = probe_data(frequency, 1000, [1e7, 1e8])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, measure.loop_gain(drive, back, probe))
