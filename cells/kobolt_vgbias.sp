@@ -8,17 +8,17 @@
 * Current reference
 * ----------------------------------------------------------------------------
 
-* nmos sink, one mirror unit
-xsink       sink_mid   nbias     vss        vss   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror unit, 25 uA
-xsinkcas    sink_top   ncas      sink_mid   vss   sky130_fd_pr__nfet_01v8  w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode unit
-* The lvt device on ncas pins sink_top to ground, so the short units never see
-* the supply moving on pcas. Without it I_s follows vdd by about 2 %.
-xsinkreg    pcas       ncas      sink_top   vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low vgs keeps the cascode unit saturated
+* nmos sink, two mirror units
+xsink       sink_mid   nbias     vss        vss   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ two mirror units, 50 uA, halves the copy's mismatch
+xsinkcas    sink_top   ncas      sink_mid   vss   sky130_fd_pr__nfet_01v8  w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ two cascode units
+* The lvt device on ncas holds sink_top at a level set from ground, so the short
+* mirror units do not see pcas follow vdd. Without it I_s moves 2 % over supply.
+xsinkreg    pcas       ncas      sink_top   vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low vgs leaves the cascode unit saturated
 
 * pmos reference, self-biased cascode
-xpref       pref_mid   pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 units, 25 uA
-xprefcas    pgate      pcas      pref_mid   vdd   sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ 5 units, long against dibl
-xrcas       pgate     pcas      vss   sky130_fd_pr__res_high_po w=0.69 l=15.9 $ about 150 mV of cascode drop
+xpref       pref_mid   pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 10 units of w=10 l=1, 50 uA
+xprefcas    pgate      pcas      pref_mid   vdd   sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ 10 units, long against dibl
+xrcas       pgate      pcas                 vss   sky130_fd_pr__res_high_po w=0.69 l=15.9 $ 8 kohm, 0.2 V of drain room for xpref
 
 * ----------------------------------------------------------------------------
 * Replica feed and string current
@@ -35,43 +35,43 @@ xstrcas     tap31      pcas      str_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=
 * ----------------------------------------------------------------------------
 
 * fixed part, retune here
-xrfixed0    fixed1    vg        vss   sky130_fd_pr__res_high_po w=1.41 l=38 $ about 9 kohm
-xrfixed1    fixed2    fixed1    vss   sky130_fd_pr__res_high_po w=1.41 l=38
-xrfixed2    fixed3    fixed2    vss   sky130_fd_pr__res_high_po w=1.41 l=38
-xrfixed3    tap0      fixed3    vss   sky130_fd_pr__res_high_po w=1.41 l=38
+xrfixed0    fixed1     vg                   vss   sky130_fd_pr__res_high_po w=1.41 l=24.8 $ 6 kohm each: Delta(0) near 120 mV centres the codes
+xrfixed1    fixed2     fixed1               vss   sky130_fd_pr__res_high_po w=1.41 l=24.8
+xrfixed2    fixed3     fixed2               vss   sky130_fd_pr__res_high_po w=1.41 l=24.8
+xrfixed3    tap0       fixed3               vss   sky130_fd_pr__res_high_po w=1.41 l=24.8
 
 * trim units
-xrunit0     tap1      tap0      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6 $ 880 ohm with heads, one LSB
-xrunit1     tap2      tap1      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit2     tap3      tap2      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit3     tap4      tap3      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit4     tap5      tap4      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit5     tap6      tap5      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit6     tap7      tap6      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit7     tap8      tap7      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit8     tap9      tap8      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit9     tap10     tap9      vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit10    tap11     tap10     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit11    tap12     tap11     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit12    tap13     tap12     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit13    tap14     tap13     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit14    tap15     tap14     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit15    tap16     tap15     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit16    tap17     tap16     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit17    tap18     tap17     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit18    tap19     tap18     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit19    tap20     tap19     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit20    tap21     tap20     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit21    tap22     tap21     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit22    tap23     tap22     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit23    tap24     tap23     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit24    tap25     tap24     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit25    tap26     tap25     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit26    tap27     tap26     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit27    tap28     tap27     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit28    tap29     tap28     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit29    tap30     tap29     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
-xrunit30    tap31     tap30     vss   sky130_fd_pr__res_high_po w=1.41 l=2.6
+xrunit0     tap1       tap0                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47 $ 2 kohm with heads: a 10 mV LSB spans the I_s copy mismatch
+xrunit1     tap2       tap1                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit2     tap3       tap2                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit3     tap4       tap3                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit4     tap5       tap4                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit5     tap6       tap5                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit6     tap7       tap6                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit7     tap8       tap7                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit8     tap9       tap8                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit9     tap10      tap9                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit10    tap11      tap10                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit11    tap12      tap11                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit12    tap13      tap12                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit13    tap14      tap13                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit14    tap15      tap14                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit15    tap16      tap15                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit16    tap17      tap16                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit17    tap18      tap17                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit18    tap19      tap18                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit19    tap20      tap19                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit20    tap21      tap20                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit21    tap22      tap21                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit22    tap23      tap22                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit23    tap24      tap23                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit24    tap25      tap24                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit25    tap26      tap25                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit26    tap27      tap26                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit27    tap28      tap27                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit28    tap29      tap28                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit29    tap30      tap29                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrunit30    tap31      tap30                vss   sky130_fd_pr__res_high_po w=1.41 l=7.47
 
 * ----------------------------------------------------------------------------
 * Tap selection
@@ -171,18 +171,18 @@ xloada      amp_a      amp_a     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=
 xloadb      amp_b      amp_a     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
-xsource     source_mid pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 units, 10 uA
+xsource     source_mid pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 units, 10 uA class A pull-up
 xsourcecas  vga        pcas      source_mid vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xout        vga        amp_b     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 6x load density, sinks source and I_s
+xout        vga        amp_b     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 1.3x load density, wide to reach vg of 0.05 V
 
 * miller compensation
-xcc        comp      amp_b     sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ sets unity gain near 2 MHz
-xrzero      vga       comp      vss   sky130_fd_pr__res_high_po w=1.41 l=20.5 $ above 1/gm2, zero to the left half plane
+xcc         comp       amp_b      sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, unity gain near 1.2 MHz
+xrzero      vga        comp                 vss   sky130_fd_pr__res_high_po w=1.41 l=20.5 $ above 1/gm2, zero to the left half plane
 
 * ----------------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------------
 
-xcdec      vg        vss       sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, LO return path
+xcdec       vg         vss        sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, LO return path
 
 .ends kobolt_vgbias

@@ -10,13 +10,13 @@ ETA_TARGET = 0.30
 
 # V_rep - V_T at tt, 1.8 V, 27 C, from the trim bench's design run. The tester
 # cannot tell a die's process corner, so this one value serves every die.
-C_DESIGN = -0.054
+C_DESIGN = -0.0556
 
 # plausible readings at 27 C, 1.8 V
 VREP_RANGE = (0.25, 0.85)
 VG_FLOOR = 0.02           # lowest output that the bias amplifier still regulates
 VG_CEILING = 0.70
-LSB_RANGE = (0.002, 0.008)
+LSB_RANGE = (0.004, 0.020)
 CODES = 32
 
 

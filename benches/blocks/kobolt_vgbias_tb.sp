@@ -7,7 +7,7 @@ kobolt_vgbias block testbench
 .param vdd=1.8
 .param vcas=1.15
 .param code4=1 code3=0 code2=0 code1=0 code0=0
-.param refcas=0
+.param refcas=1
 
 .include ../../cells/kobolt_vgbias.sp
 
@@ -27,16 +27,16 @@ vtrim0   trim0  0  {vdd*code0}
 * ----------------------------------------------------------------------------
 
 * ibias mirror reference of kobolt_gm
-* A plain diode by default. With refcas=1 the reference is cascoded from ncas
-* as in kobolt_gm, so the sinks of the block copy 25 uA a unit.
+* The reference is a plain diode by default. Set refcas=1 to cascode it from
+* ncas as kobolt_gm does, so that each sink unit of the block copies 25 uA.
 ibias    0       nbias   50u
 xref     refmid  nbias   0       0  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xrefcas  nbias   ncas    refmid  0  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 rdiode   nbias   refmid  {1m + refcas*1t}
-vcas     ncas   0      {vcas}
+vcas     ncas    0       {vcas}
 
-* replica switch of the pair block
-xreplica vrep   vrep   0  0  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* replica switch of the pair block, 8 fingers of 6 um
+xreplica vrep    vrep    0       0  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * ----------------------------------------------------------------------------
 * Block and loop probe

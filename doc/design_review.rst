@@ -1,0 +1,124 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst      review findings of the kobolt plan
+.. ----------------------------------------------------------------------------
+
+======================
+Kobolt design review
+======================
+
+1 Findings
+==========
+
+The plan was reviewed by working concrete cases through it at the worst
+corners before any circuit was designed. The table below keeps each fault that
+was shown, its severity, the fix and the run or test that covers it. DR-1 to
+DR-10 come from the first review of the plan, DR-11 to DR-13 from a second one.
+Each fix is in the circuit or the bench named, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-1
+     - high
+     - A plain 1:32 mirror sees 0.55 V on its reference and 1.0 V on M3, so M3
+       carries 1.96 to 2.27 mA at tt and the supply current exceeds 2.2 mA.
+     - The reference is cascoded exactly like M3 (kobolt_gm).
+     - idd row; the gain bench prints m3_ratio, I(M3) over 32 ibias.
+   * - DR-2
+     - high
+     - The paper's closed forms assume a DC tail current and drains at AC
+       ground. Kobolt's pair carries no DC current, is in triode and sees the IF
+       load at cs, so a copied model reads 1.5 to 2.5 dB high.
+     - The model solves kobolt's own periodic node equations and keeps the
+       closed forms as limits.
+     - Not built yet. The model bench, its limit tests and the model_cg row
+       stand on the pending list.
+   * - DR-3
+     - medium
+     - At ss, 85 C and 1.62 V the on switch reflects 133 ohm per kohm of RL
+       back to cs, and with a low impedance at d only 55 to 79% of the RF
+       current reaches the pair.
+     - M3 is cascoded, M4 is long, and the gain chain is budgeted with the
+       reflected load at eta = 0.27.
+     - cg row at every corner; the gain bench prints k.
+   * - DR-4
+     - medium
+     - The gate-drain capacitance of a switch carries about 38 uA at the LO
+       slope, above 10% of the peak conduction current, so eta read from the
+       drain current alone comes out near 0.4 to 0.5.
+     - Each eta case runs with the drains at +10 mV and at 0 V, and the
+       difference of the common-source currents is measured.
+     - Unit tests of the eta measurement with a 90 degree capacitive term, with
+       both runs swapped and with 0 mV on both runs.
+   * - DR-5
+     - high
+     - A pass-gate tree that carried the string current added about 40 mV of
+       tree drop to Delta, which moves by 10 to 16 mV with temperature and
+       supply.
+     - The tree only senses. The string current runs through the whole string
+       into the amplifier output.
+     - trim bench prints vrep_minus_vg_mv at every row point.
+   * - DR-6
+     - medium
+     - A single-stage amplifier sinking I_s at a low V_G leaves saturation and
+       its offset drifts by 11 to 15 mV.
+     - Two-stage Miller amplifier (kobolt_vgbias).
+     - trim bench prints tap_minus_vrep_mv at every row point.
+   * - DR-7
+     - medium
+     - At code 31 the string and tree put a 12 to 18 MHz pole in the bias loop,
+       near a fast amplifier's unity-gain frequency.
+     - Miller compensation to a unity-gain frequency of a few megahertz.
+     - stability row, bias loop broken with its own probe at codes 0 and 31.
+   * - DR-8
+     - high
+     - A two-finger replica mismatches the pair by 4 to 6 mV, which trim cannot
+       see, so 2 to 5 of 40 samples miss eta.
+     - MR has as many fingers as a switch, interleaved with them at the same L.
+     - eta_yield row; the trim bench prints vt_minus_vrep_mv of each sample.
+   * - DR-9
+     - medium
+     - The fixed part of the string was placed before the constant c was known,
+       so fast dies with high resistance needed a code below 0, and an
+       untrimmable die stopped the whole yield run.
+     - The fixed part is sized from the simulated c. An untrimmable die
+       prints eta_ok = 0 and the eta at its end code, and the bench exits 0.
+     - Tester unit tests at both resistor ends, at +/-3 sigma offset and out of
+       range; the trim bench prints each code.
+   * - DR-10
+     - medium
+     - A plain string-current mirror moves I_s by 2 to 4% between 1.62 and
+       1.98 V, 5 to 11 mV of Delta.
+     - Cascoded string-current source.
+     - trim bench prints vrep_minus_vg_mv at both supplies.
+   * - DR-11
+     - medium
+     - Reading V_G only at codes 0 and 31 takes a wrong LSB where the bias
+       amplifier cannot reach the code-31 level, so the code comes out 2 to 3
+       steps high.
+     - The tester steps the code up from 0 and keeps the code whose measured
+       vrep - vg lies nearest the target. A V_G reading below the amplifier's
+       range makes the die untrimmable.
+     - Tester unit tests of the floor and of steps that do not add one LSB.
+   * - DR-12
+     - medium
+     - The constant c holds DIBL at the replica's drain, which differs between
+       process corners, but the tester cannot know a die's corner. A bench that
+       used each corner's own c hid this error.
+     - One c, from tt at 27 C and 1.8 V, is stored in the tester procedure and
+       used for every corner and sample. Its process spread is carried in the
+       duty-cycle budget.
+     - eta_trimmed and eta_yield rows at ss and ff, trimmed with the tt value.
+   * - DR-13
+     - medium
+     - Two blocks each took ibias into a diode of their own, so each got half of
+       it, M3 ran at 0.8 mA and I_s halved.
+     - kobolt_gm holds the only ibias input diode and exports its gate line
+       nbias and cascode line ncas. kobolt_vgbias connects only gates to them.
+     - idd row and the gain bench's m3_ratio.
