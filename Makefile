@@ -6,7 +6,7 @@ CONFIG  := signoff/kobolt.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: test gain bench signoff pending clean
+.PHONY: test gain bench signoff plots pending clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -23,6 +23,10 @@ bench:
 # whole sign-off, as CI runs it
 signoff:
 	signoff run $(CONFIG)
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py
 
 pending:
 	@cat signoff/pending

@@ -40,3 +40,105 @@ constant c taken at eta = 0.30, and the budget uses the measured slope.
 After a transient that saved two vectors, the next operating point had no
 vrep vector and the trim search stopped. ngspice keeps a save list for every
 later analysis. The bench clears it with ``delete all`` after each transient.
+
+5. M4 without headroom
+======================
+
+With M4 a pfet_01v8, the load needed a source-gate voltage near 1.4 V at
+1.6 mA, because the device's threshold is near 1 V at L = 0.5 um. M4 is a
+pfet_01v8_lvt at the same length.
+
+6. Cascode that did not work at RF
+==================================
+
+The impedance at d was 540 ohm at 1 GHz at tt. The line ncas had no
+decoupling, so the gate of M3c followed its source through the bias generator.
+A 2 pF MIM from ncas to vss, and a narrower M4, raised it to about 1 kohm.
+
+7. Impedance at d below 1 kohm at ss
+====================================
+
+At ss the impedance at d stays at 0.90 to 0.92 kohm at 1 GHz, against the
+plan's 1 kohm, because the 64 cascode fingers and the wire load put about
+135 fF and 0.24 mS on d. The share k of the RF current that reaches the pair
+still exceeds 0.77 in the block bench and the cg row is met with 3.8 dB to
+spare, so no fix was made in this cut.
+
+8. Bias that started dead
+=========================
+
+With the sink of the ncas generator cascoded by ncas itself, a supply ramp
+left ncas at 0.06 V and d at 1.7 V, although the operating point was right. The
+sink was left without a cascode, so that it starts from nbias alone.
+
+9. String current set by a plain diode
+======================================
+
+With a plain diode as the reference of the bias lines, every copy in
+kobolt_vgbias carried about 30% less current and drifted with temperature,
+because the L = 0.15 um units saw 0.77 V on the diode and 0.3 to 0.4 V in the
+cascoded copies. The copies were sized for the cascoded reference of
+kobolt_gm, which the block bench now uses.
+
+10. String current that followed the supply
+===========================================
+
+I_s moved by 1.8% between 1.62 and 1.98 V, because the top of the short
+cascode unit followed vdd. An lvt device on ncas above it holds that node, and
+I_s now moves by 0.4%.
+
+11. Copies at the wrong ratio
+=============================
+
+The tail and second-stage currents came out 1.5 and 2 times their ratio,
+because the PMOS reference sat at 0.15 V of drain voltage and the copies at 0.6
+to 1.4 V. Every copy is cascoded and L is 1 um, with L = 2 um cascodes against
+the drift that DIBL gave the ratio over temperature.
+
+12. Bias amplifier floor
+========================
+
+V_G could not go below 0.11 V at ff and 85 C. The first stage's output topped
+out near V_rep + V_SG while the output device needed about 1 V of gate drive in
+triode. The loads and the output device are lvt, the output device is wider,
+and the second stage runs at 15 uA. It regulates down to 0.05 V.
+
+13. Shared library without its start-up file
+============================================
+
+The gain bench gave M3 2.07 mA where the block bench gave 1.59 mA with the same
+netlist. The ngspice shared library reads no .spiceinit, so the kit's models
+ran without the hsa compatibility mode. The session replays the start-up file,
+and fails where there is none.
+
+14. A spinning simulator thread
+===============================
+
+Each bench run took about twice its single-thread time in CPU, because the
+shared library started a second OpenMP thread that spins while it waits. The
+session sets num_threads to 1 before loading a circuit.
+
+15. Trim codes out of range
+===========================
+
+With a 4.4 mV LSB the trimmed codes of the tt samples spread from 0 to 31 and
+5 of 40 dies were untrimmable (eta_yield 0.875). The copy of the bias current
+into the string uses L = 0.15 um units, whose mismatch moves I_s by about 15%
+(one sigma). The sink now takes two units, the LSB is 10 mV, which costs at
+most 0.0024 in eta, and the fixed part is 24 kohm, so the codes of 120 samples
+span 3 to 28.
+
+16. Code step that did not happen
+=================================
+
+The stability bench gave the same margin at codes 0 and 31. Its control block
+altered the code sources to {vdd}, which the control language does not read,
+and ngspice only printed "Unable to determine the value". The code is a
+parameter, changed with alterparam and reset.
+
+17. Operating point of a ramped supply
+======================================
+
+The start-up bench compared the end of the ramp with an operating point taken
+at 0 V of supply, because a PWL source gives its time-zero value to the
+operating point. The supply and bias sources carry DC values of their own.
