@@ -14,12 +14,17 @@ r2 b 0 1k
 """
 
 
-def test_operating_point_and_alter(tmp_path):
-    path = tmp_path / "divider.sp"
+def divider(folder):
+    path = folder / "divider.sp"
     path.write_text(DIVIDER)
     session = Session()
     session.load(path)
     session.command("op")
+    return session
+
+
+def test_operating_point_and_alter(tmp_path):
+    session = divider(tmp_path)
     assert session.value("b") == pytest.approx(0.4, rel=1e-9)
     session.command("alter v1 dc=0.6")
     session.command("op")
@@ -41,11 +46,7 @@ def test_unknown_model_fails(tmp_path):
 
 
 def test_unknown_vector_fails(tmp_path):
-    path = tmp_path / "divider.sp"
-    path.write_text(DIVIDER)
-    session = Session()
-    session.load(path)
-    session.command("op")
+    session = divider(tmp_path)
     with pytest.raises(SimulationError):
         session.vector("nowhere")
 
