@@ -76,8 +76,8 @@ xvgbias vdd 0 nbias ncas trim4 trim3 trim2 trim1 trim0 vrep vg vg kobolt_vgbias
 class Rig:
     """A bench circuit loaded once, so that trim and measurement share one mismatch sample."""
 
-    def __init__(self, deck, folder, prefix=""):
-        self.folder, self.prefix = Path(folder), prefix
+    def __init__(self, deck, folder):
+        self.folder = Path(folder)
         self.session = Session(open(self.folder / "ngspice.log", "w"), start=True)
         path = self.folder / "bench.sp"
         path.write_text(deck)
@@ -102,11 +102,11 @@ class Rig:
     def trim(self):
         """The tester procedure on this die at 27 C and 1.8 V. Returns (code, trimmable)."""
         self.condition(TRIM_TEMP, TRIM_VDD, 0)
-        (vrep,) = self.op(self.prefix + "vrep")
+        (vrep,) = self.op("vrep")
 
         def read_vg(code):
             self.set_code(code)
-            return self.op(self.prefix + "vg")[0]
+            return self.op("vg")[0]
 
         try:
             return tester.choose_code(vrep, read_vg), True
@@ -187,7 +187,7 @@ def trim_bench(setting):
 # ----------------------------------------------------------------------------
 
 def gain_bench(setting):
-    rig = Rig(GAIN_DECK % setting, setting["folder"], prefix="")
+    rig = Rig(GAIN_DECK % setting, setting["folder"])
     code, trimmable = rig.trim()
 
     rig.condition(setting["temp"], setting["vdd"], code)
