@@ -108,15 +108,15 @@ and the second stage runs at 15 uA. It regulates down to 0.05 V.
 
 The gain bench gave M3 2.07 mA where the block bench gave 1.59 mA with the same
 netlist. The ngspice shared library reads no .spiceinit, so the kit's models
-ran without the hsa compatibility mode. The session replays the start-up file,
-and fails where there is none.
+ran without the hsa compatibility mode. The simulator class replays the
+start-up file, and fails where there is none.
 
 14. A spinning simulator thread
 ===============================
 
 Each bench run took about twice its single-thread time in CPU, because the
 shared library started a second OpenMP thread that spins while it waits. The
-session sets num_threads to 1 before loading a circuit.
+simulator class sets num_threads to 1 before loading a circuit.
 
 15. Trim codes out of range
 ===========================

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from kobolt import measure, tester
-from kobolt.ngspice import Session
+from kobolt.ngspice import Simulator
 
 # bench sources
 LO_FREQUENCY = 1e9
@@ -78,26 +78,26 @@ class Rig:
 
     def __init__(self, deck, folder):
         self.folder = Path(folder)
-        self.session = Session(open(self.folder / "ngspice.log", "w"), start=True)
+        self.simulator = Simulator(open(self.folder / "ngspice.log", "w"), start=True)
         path = self.folder / "bench.sp"
         path.write_text(deck)
-        self.session.load(path)
+        self.simulator.load(path)
         self.vdd = None
 
     def condition(self, temp, vdd, code):
-        self.session.command(f"option temp={temp}")
-        self.session.command(f"alter vsup dc={vdd}")
+        self.simulator.command(f"option temp={temp}")
+        self.simulator.command(f"alter vsup dc={vdd}")
         self.vdd = vdd
         self.set_code(code)
 
     def set_code(self, code):
         for bit in range(5):
             level = self.vdd if code >> bit & 1 else 0
-            self.session.command(f"alter vt{bit} dc={level}")
+            self.simulator.command(f"alter vt{bit} dc={level}")
 
     def op(self, *nodes):
-        self.session.command("op")
-        return [self.session.value(node) for node in nodes]
+        self.simulator.command("op")
+        return [self.simulator.value(node) for node in nodes]
 
     def trim(self):
         """The tester procedure on this die at 27 C and 1.8 V. Returns (code, trimmable)."""
@@ -115,14 +115,14 @@ class Rig:
 
     def tran(self, saved, stop, step):
         # A save list outlives its analysis, so it is cleared for the operating points after.
-        self.session.command("delete all")
-        self.session.command("save " + " ".join(saved))
+        self.simulator.command("delete all")
+        self.simulator.command("save " + " ".join(saved))
         try:
-            self.session.command(f"tran {step} {stop} 0 {step}")
-            time = self.session.vector("time")
-            return time, {name: self.session.vector(name) for name in saved}
+            self.simulator.command(f"tran {step} {stop} 0 {step}")
+            time = self.simulator.vector("time")
+            return time, {name: self.simulator.vector(name) for name in saved}
         finally:
-            self.session.command("delete all")
+            self.simulator.command("delete all")
 
 
 def _environment():
@@ -148,8 +148,8 @@ def _duty_cycle(rig):
     """eta at the present condition and code, and the gate amplitude."""
     runs = []
     for volts in (DRAIN_VOLTS, 0.0):
-        rig.session.command(f"alter vdp dc={volts}")
-        rig.session.command(f"alter vdn dc={volts}")
+        rig.simulator.command(f"alter vdp dc={volts}")
+        rig.simulator.command(f"alter vdn dc={volts}")
         time, data = rig.tran(["vcs#branch", "gp"], "8n", "2p")
         runs.append((time, data))
     (time_on, on), (time_off, off) = runs

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ngspice.py      in-process ngspice session through libngspice
+# ngspice.py      in-process ngspice through libngspice
 # ----------------------------------------------------------------------------
 
 import ctypes
@@ -42,19 +42,19 @@ def start_file():
     return None
 
 
-class Session:
+class Simulator:
     """One ngspice circuit, kept loaded so that a mismatch sample survives every analysis."""
 
     _library = None
 
     def __init__(self, log=None, start=False):
-        if Session._library is None:
+        if Simulator._library is None:
             path = os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice")
             if not path:
                 raise SimulationError("libngspice is not installed")
-            Session._library = ctypes.CDLL(path)
-            Session._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-            Session._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+            Simulator._library = ctypes.CDLL(path)
+            Simulator._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+            Simulator._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lines, self.exited, self.log = [], False, log
         self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
         self._library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)

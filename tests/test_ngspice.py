@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_ngspice.py      in-process ngspice session
+# test_ngspice.py      in-process ngspice simulator
 # ----------------------------------------------------------------------------
 
 import pytest
 
-from kobolt.ngspice import Session, SimulationError
+from kobolt.ngspice import Simulator, SimulationError
 
 DIVIDER = """* divider
 v1 a 0 dc 1.2
@@ -17,48 +17,48 @@ r2 b 0 1k
 def divider(folder):
     path = folder / "divider.sp"
     path.write_text(DIVIDER)
-    session = Session()
-    session.load(path)
-    session.command("op")
-    return session
+    simulator = Simulator()
+    simulator.load(path)
+    simulator.command("op")
+    return simulator
 
 
 def test_operating_point_and_alter(tmp_path):
-    session = divider(tmp_path)
-    assert session.value("b") == pytest.approx(0.4, rel=1e-9)
-    session.command("alter v1 dc=0.6")
-    session.command("op")
-    assert session.value("b") == pytest.approx(0.2, rel=1e-9)
+    simulator = divider(tmp_path)
+    assert simulator.value("b") == pytest.approx(0.4, rel=1e-9)
+    simulator.command("alter v1 dc=0.6")
+    simulator.command("op")
+    assert simulator.value("b") == pytest.approx(0.2, rel=1e-9)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SimulationError):
-        Session().load(tmp_path / "absent.sp")
+        Simulator().load(tmp_path / "absent.sp")
 
 
 def test_unknown_model_fails(tmp_path):
     path = tmp_path / "bad.sp"
     path.write_text("* bad\nm1 d g 0 0 nokit_nfet w=1u l=1u\nv1 d 0 1\nv2 g 0 1\n.end\n")
-    session = Session()
+    simulator = Simulator()
     with pytest.raises(SimulationError):
-        session.load(path)
-        session.command("op")
+        simulator.load(path)
+        simulator.command("op")
 
 
 def test_unknown_vector_fails(tmp_path):
-    session = divider(tmp_path)
+    simulator = divider(tmp_path)
     with pytest.raises(SimulationError):
-        session.vector("nowhere")
+        simulator.vector("nowhere")
 
 
 def test_start_file_is_replayed(tmp_path, monkeypatch):
     (tmp_path / ".spiceinit").write_text("* start\nset ngbehavior=hsa\nset num_threads=1\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    session = Session(start=True)
+    simulator = Simulator(start=True)
     path = tmp_path / "divider.sp"
     path.write_text(DIVIDER)
-    session.load(path)
-    assert any("Compatibility modes selected: hs a" in line for line in session.lines)
+    simulator.load(path)
+    assert any("Compatibility modes selected: hs a" in line for line in simulator.lines)
 
 
 def test_missing_start_file_fails(tmp_path, monkeypatch):
@@ -66,4 +66,4 @@ def test_missing_start_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("HOME", str(tmp_path))
     monkeypatch.chdir(tmp_path)
     with pytest.raises(SimulationError):
-        Session(start=True)
+        Simulator(start=True)
