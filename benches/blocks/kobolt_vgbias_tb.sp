@@ -27,8 +27,8 @@ vtrim0   trim0  0  {vdd*code0}
 * ----------------------------------------------------------------------------
 
 * ibias mirror reference of kobolt_gm
-* The reference is a plain diode by default. Set refcas=1 to cascode it from
-* ncas as kobolt_gm does, so that each sink unit of the block copies 25 uA.
+* The reference is cascoded from ncas as kobolt_gm does (refcas=1), so that
+* each sink unit of the block copies 25 uA. refcas=0 makes it a plain diode.
 ibias    0       nbias   50u
 xref     refmid  nbias   0       0  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xrefcas  nbias   ncas    refmid  0  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
