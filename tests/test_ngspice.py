@@ -14,10 +14,10 @@ r2 b 0 1k
 """
 
 
-def divider(folder):
+def divider(folder, start=False):
     path = folder / "divider.sp"
     path.write_text(DIVIDER)
-    simulator = Simulator()
+    simulator = Simulator(start=start)
     simulator.load(path)
     simulator.command("op")
     return simulator
@@ -54,10 +54,7 @@ def test_unknown_vector_fails(tmp_path):
 def test_start_file_is_replayed(tmp_path, monkeypatch):
     (tmp_path / ".spiceinit").write_text("* start\nset ngbehavior=hsa\nset num_threads=1\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    simulator = Simulator(start=True)
-    path = tmp_path / "divider.sp"
-    path.write_text(DIVIDER)
-    simulator.load(path)
+    simulator = divider(tmp_path, start=True)
     assert any("Compatibility modes selected: hs a" in line for line in simulator.lines)
 
 
