@@ -6,7 +6,7 @@ CONFIG  := signoff/kobolt.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: test gain bench signoff plots pending clean
+.PHONY: test gain bench signoff plots pending crossings clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -23,6 +23,10 @@ bench:
 # whole sign-off, as CI runs it
 signoff:
 	signoff run $(CONFIG)
+
+# every bench at the process crossings, outside CI, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) corners/crossings.py
 
 # datasheet plots from the last sign-off run
 plots:

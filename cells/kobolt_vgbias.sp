@@ -24,8 +24,8 @@ xrcas       pgate      pcas                 vss   sky130_fd_pr__res_high_po w=0.
 * Replica feed and string current
 * ----------------------------------------------------------------------------
 
-xrep        rep_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 units, 40 uA
-xrepcas     vrep       pcas      rep_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 8 units
+xrep        rep_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4 units, 20 uA: deeper weak inversion steepens V_rep over temperature
+xrepcas     vrep       pcas      rep_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 4 units
 
 xstr        str_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 unit, 5 uA
 xstrcas     tap31      pcas      str_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ flat I_s over supply
@@ -35,10 +35,10 @@ xstrcas     tap31      pcas      str_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=
 * ----------------------------------------------------------------------------
 
 * fixed part, retune here
-xrfixed0    fixed1     vg                   vss   sky130_fd_pr__res_high_po w=1.41 l=24.8 $ 6 kohm each: Delta(0) near 120 mV centres the codes
-xrfixed1    fixed2     fixed1               vss   sky130_fd_pr__res_high_po w=1.41 l=24.8
-xrfixed2    fixed3     fixed2               vss   sky130_fd_pr__res_high_po w=1.41 l=24.8
-xrfixed3    tap0       fixed3               vss   sky130_fd_pr__res_high_po w=1.41 l=24.8
+xrfixed0    fixed1     vg                   vss   sky130_fd_pr__res_high_po w=1.41 l=12.43 $ 3.15 kohm each: Delta(0) near 63 mV centres the codes
+xrfixed1    fixed2     fixed1               vss   sky130_fd_pr__res_high_po w=1.41 l=12.43
+xrfixed2    fixed3     fixed2               vss   sky130_fd_pr__res_high_po w=1.41 l=12.43
+xrfixed3    tap0       fixed3               vss   sky130_fd_pr__res_high_po w=1.41 l=12.43
 
 * trim units
 xrunit0     tap1       tap0                 vss   sky130_fd_pr__res_high_po w=1.41 l=7.47 $ 2 kohm with heads: a 10 mV LSB spans the I_s copy mismatch

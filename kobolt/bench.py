@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench.py      gain and trim benches, each trimmed at 27 C first
+# bench.py      gain, trim and stability benches, trimmed first
 # ----------------------------------------------------------------------------
 
 import math
@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from kobolt import measure, tester
-from kobolt.ngspice import Simulator
+from kobolt.ngspice import SimulationError, Simulator
 
 # bench sources
 LO_FREQUENCY = 1e9
@@ -17,16 +17,25 @@ IF_FREQUENCY = 10e6
 LO_SOURCE = 0.524         # open-circuit LO of each 50 ohm source, 0.5 V at the gate at tt
 RF_SOURCE = 1.06e-3       # open-circuit RF, about 1 mV at the M3 gate
 IBIAS = 50e-6
-IF_LOAD = 0.2e-12
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 UNTRIMMED_CODE = 16
 DRAIN_VOLTS = 0.01
 
+# loop probes
+CODE_SPREAD = 8           # codes either side of the trimmed one, the mismatch spread at one corner
+VG_OPERATING = 0.1        # lowest V_G at which the bias amplifier is not railed
+AC_POINTS, AC_START, AC_STOP = 50, 1e3, 10e9
+
 # top-level probes
 GATE = "xdut.xgm.g3"
+LO_GATE = "xdut.gp"
 COUPLING = "@c.xdut.xgm.xcc.c1[i]"
 M3 = "@m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8"
 
+ROOT = Path(__file__).resolve().parent.parent
+TOP_LEVEL = ROOT / "cells/kobolt.sp"
+
+# Filled in below the title line of each bench deck, after the models and cells.
 SOURCES = """
 vsup vdd 0 dc {vdd}
 ib vdd ibias dc %(ibias)g
@@ -34,6 +43,8 @@ vlop lop_s 0 dc 0 sin(0 %(lo)g %(flo)g)
 rlop lop_s lop 50
 vlon lon_s 0 dc 0 sin(0 -%(lo)g %(flo)g)
 rlon lon_s lon 50
+vrf rf_s 0 dc 0 sin(0 %(rf)g %(frf)g)
+rrf rf_s rf 50
 vt4 trim4 0 dc 0
 vt3 trim3 0 dc 0
 vt2 trim2 0 dc 0
@@ -41,36 +52,13 @@ vt1 trim1 0 dc 0
 vt0 trim0 0 dc 0
 """
 
-GAIN_DECK = """* kobolt gain bench
-.include "%(header)s"
-.include "%(netlist)s"
-.include "%(root)s/cells/kobolt.sp"
-""" + SOURCES + """
-vrf rf_s 0 dc 0 sin(0 %(rf)g %(frf)g)
-rrf rf_s rf 50
-xdut vdd 0 ibias rf lop lon trim4 trim3 trim2 trim1 trim0 ifp ifn vrep vg kobolt
-cifp ifp 0 %(cload)g
-cifn ifn 0 %(cload)g
-.end
-"""
 
-# The pair's common source is held at 0 V and its drains are driven, so the
-# blocks are joined here as in cells/kobolt.sp but for those three nets.
-TRIM_DECK = """* kobolt trim bench
-.include "%(header)s"
-.include "%(netlist)s"
-""" + SOURCES + """
-vrf rf_s 0 dc 0
-rrf rf_s rf 50
-vcs cs 0 dc 0
-vdp ifp 0 dc 0
-vdn ifn 0 dc 0
-xgm vdd 0 ibias rf d cs nbias ncas g4 g4 kobolt_gm
-xpair cs gp gn ifp ifn vrep 0 kobolt_pair
-xlo lop lon gp gn vg 0 kobolt_lo
-xvgbias vdd 0 nbias ncas trim4 trim3 trim2 trim1 trim0 vrep vg vg kobolt_vgbias
-.end
-"""
+def deck(name, setting, top_level=False, rf=0.0):
+    """benches/NAME.sp with the header, netlists and sources put below its title line."""
+    title, _, body = (ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
+    includes = [setting["header"], setting["netlist"]] + ([TOP_LEVEL] if top_level else [])
+    sources = SOURCES % dict(setting, rf=rf)
+    return "\n".join([title] + [f'.include "{path}"' for path in includes] + [sources, body])
 
 
 class Rig:
@@ -130,10 +118,9 @@ def _environment():
     if missing := [name for name in needed if not os.environ.get(name)]:
         raise SystemExit(f"bench: {', '.join(missing)} not set; run it through signoff")
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "root": str(Path(__file__).resolve().parent.parent), "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]), "folder": os.environ["SIGNOFF_DIR"],
-            "ibias": IBIAS, "lo": LO_SOURCE, "flo": LO_FREQUENCY, "rf": RF_SOURCE, "frf": RF_FREQUENCY,
-            "cload": IF_LOAD}
+            "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "folder": os.environ["SIGNOFF_DIR"], "ibias": IBIAS, "lo": LO_SOURCE, "flo": LO_FREQUENCY,
+            "frf": RF_FREQUENCY}
 
 
 def _print(name, value):
@@ -160,7 +147,7 @@ def _duty_cycle(rig):
 
 
 def trim_bench(setting):
-    rig = Rig(TRIM_DECK % setting, setting["folder"])
+    rig = Rig(deck("trim", setting), setting["folder"])
     code, trimmable = rig.trim()
 
     rig.condition(setting["temp"], setting["vdd"], code)
@@ -186,30 +173,102 @@ def trim_bench(setting):
 # conversion gain
 # ----------------------------------------------------------------------------
 
+def _schematic_probes(rig):
+    """gm3 and I(M3) where kobolt_gm is simulated as its schematic, else None.
+
+    An extracted kobolt_gm has other device names, so the probes are read only
+    from the schematic; the cell's own row deck reports the mirror ratio there.
+    """
+    try:
+        return rig.op(M3 + "[gm]", M3 + "[id]")
+    except SimulationError:
+        return None
+
+
 def gain_bench(setting):
-    rig = Rig(GAIN_DECK % setting, setting["folder"])
+    rig = Rig(deck("gain", setting, top_level=True, rf=RF_SOURCE), setting["folder"])
     code, trimmable = rig.trim()
 
     rig.condition(setting["temp"], setting["vdd"], code)
-    gm3, id3 = rig.op(M3 + "[gm]", M3 + "[id]")
-    time, data = rig.tran(["ifp", "ifn", GATE, COUPLING, "vsup#branch"], "300n", "5p")
+    probes = _schematic_probes(rig)
+    saved = ["ifp", "ifn", GATE, LO_GATE, "vsup#branch"] + ([COUPLING] if probes else [])
+    time, data = rig.tran(saved, "300n", "5p")
     start, stop = 200e-9, 300e-9
     output = measure.tone(time, data["ifp"] - data["ifn"], IF_FREQUENCY, start, stop)
     gate = measure.tone(time, data[GATE], RF_FREQUENCY, start, stop)
-    coupling = measure.tone(time, data[COUPLING], RF_FREQUENCY, start, stop)
+    lo_gate = measure.tone(time, data[LO_GATE], LO_FREQUENCY, start, stop)
     idd = -measure.average(time, data["vsup#branch"], start, stop)
 
     _print("cg_db", 20 * math.log10(abs(output) / abs(gate)))
     _print("idd_ma", idd * 1e3)
-    _print("k", abs(coupling) / (gm3 * abs(gate)))
-    _print("m3_ratio", id3 / (32 * IBIAS))
-    _print("gm3_ms", gm3 * 1e3)
     _print("code", code)
     _print("trimmable", int(trimmable))
     _print("rf_gate_mv", abs(gate) * 1e3)
+    _print("lo_gate_v", abs(lo_gate))
+    if probes:
+        gm3, id3 = probes
+        coupling = measure.tone(time, data[COUPLING], RF_FREQUENCY, start, stop)
+        _print("k", abs(coupling) / (gm3 * abs(gate)))
+        _print("m3_ratio", id3 / (32 * IBIAS))
+        _print("gm3_ms", gm3 * 1e3)
 
 
-BENCHES = {"gain": gain_bench, "trim": trim_bench}
+# ----------------------------------------------------------------------------
+# stability
+# ----------------------------------------------------------------------------
+
+def _loop(rig, voltage_probe, current_probe, drive, back):
+    """Phase margin and unity-gain frequency of the loop broken by one probe pair."""
+    sweep = f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}"
+    rig.simulator.command(f"alter {voltage_probe} acmag=1")
+    rig.simulator.command(sweep)
+    frequency = rig.simulator.vector("frequency").real
+    v_drive, v_back = rig.simulator.vector(drive), rig.simulator.vector(back)
+    rig.simulator.command(f"alter {voltage_probe} acmag=0")
+    rig.simulator.command(f"alter {current_probe} acmag=1")
+    rig.simulator.command(sweep)
+    i_probe = rig.simulator.vector(f"{voltage_probe}#branch")
+    rig.simulator.command(f"alter {current_probe} acmag=0")
+    rig.simulator.command("destroy all")
+    return measure.phase_margin(frequency, measure.loop_gain(v_drive, v_back, i_probe))
+
+
+def stability_bench(setting):
+    rig = Rig(deck("stability", setting), setting["folder"])
+    code, trimmable = rig.trim()
+    rig.condition(setting["temp"], setting["vdd"], code)
+
+    load_margin, load_crossing = _loop(rig, "vpm", "ipm", "f4", "g4")
+    _print("m4_pm_deg", load_margin)
+    _print("m4_ugf_mhz", load_crossing / 1e6)
+
+    # The bias loop is broken at the trimmed code and at the codes that the
+    # mismatch spread of one corner reaches. A code that asks the amplifier
+    # for a V_G near ground is a railed loop, not the operating one.
+    readings = []
+    for step in range(code - CODE_SPREAD, code + CODE_SPREAD + 1):
+        if not 0 <= step < tester.CODES:
+            continue
+        rig.set_code(step)
+        (vg,) = rig.op("vg")
+        _print(f"vg_code{step:02d}", vg)
+        if vg < VG_OPERATING:
+            readings.append((step, vg, None, None))
+            continue
+        margin, crossing = _loop(rig, "vpb", "ipb", "vga", "vg")
+        _print(f"bias_pm_deg_code{step:02d}", margin)
+        readings.append((step, vg, margin, crossing))
+
+    margin, crossing, worst = measure.lowest_margin(readings, VG_OPERATING)
+    _print("bias_pm_deg", margin)
+    _print("bias_ugf_mhz", crossing / 1e6)
+    _print("bias_worst_code", worst)
+    _print("code", code)
+    _print("trimmable", int(trimmable))
+    _print("pm_deg", min(margin, load_margin))
+
+
+BENCHES = {"gain": gain_bench, "trim": trim_bench, "stability": stability_bench}
 
 
 def main(argv):

@@ -148,3 +148,19 @@ def phase_margin(frequency, gain):
     y0, y1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
     share = y0 / (y0 - y1)
     return float(180 + np.degrees(phase[i - 1] + share * (phase[i] - phase[i - 1]))), float(np.exp(x0 + share * (x1 - x0)))
+
+
+def lowest_margin(readings, floor):
+    """The lowest (margin, crossing, code) of a loop broken at several codes.
+
+    readings holds (code, vg, margin, crossing) for each code, with margin None where
+    V_G lay below floor. Such a code is a railed amplifier, not an operating loop, so
+    the whole reading fails.
+    """
+    if not readings:
+        raise MeasureError("no code was measured")
+    railed = [(code, vg) for code, vg, _, _ in readings if not vg >= floor]
+    if railed:
+        code, vg = railed[0]
+        raise MeasureError(f"V_G is {vg:.3f} V at code {code}, below {floor} V, so the loop there is railed")
+    return min((margin, crossing, code) for code, _, margin, crossing in readings)

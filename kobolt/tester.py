@@ -8,9 +8,11 @@ import math
 A_LO = 0.5                # LO amplitude at each gate, V
 ETA_TARGET = 0.30
 
-# V_rep - V_T at tt, 1.8 V, 27 C, from the trim bench's design run. The tester
-# cannot tell a die's process corner, so this one value serves every die.
-C_DESIGN = -0.0556
+# Design value of V_rep - V_T. The tester cannot tell a die's process corner,
+# so one value serves every die. It is set so that the trimmed eta of the slow
+# and fast corners, over temperature and supply, lies symmetric about 0.30 in
+# the trim bench, not to the typical die's own V_rep - V_T.
+C_DESIGN = -0.101
 
 # plausible readings at 27 C, 1.8 V
 VREP_RANGE = (0.25, 0.85)

@@ -183,3 +183,25 @@ def test_phase_margin_rejects_loop_without_crossing():
     drive, back, probe, _ = probe_data(frequency, 1000, [1e7, 1e8])
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(frequency, measure.loop_gain(drive, back, probe))
+
+
+# ----------------------------------------------------------------------------
+# lowest loop margin over codes
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_margin_in_either_order(order):
+    readings = [(10, 0.30, 70.0, 1e6), (11, 0.29, 52.0, 2e6), (12, 0.28, 61.0, 3e6)][::order]
+    assert measure.lowest_margin(readings, 0.1) == (52.0, 2e6, 11)
+
+
+@pytest.mark.parametrize("vg", [0.05, float("nan")])
+def test_lowest_margin_fails_on_railed_code(vg):
+    readings = [(10, 0.30, 70.0, 1e6), (18, vg, None, None)]
+    with pytest.raises(measure.MeasureError, match="code 18"):
+        measure.lowest_margin(readings, 0.1)
+
+
+def test_lowest_margin_fails_with_no_code():
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_margin([], 0.1)

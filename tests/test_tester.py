@@ -109,4 +109,4 @@ def test_vg_that_steps_backwards_raises():
 def test_default_constant_is_the_design_value():
     vrep, read_vg = die(fixed=tester.target_delta() - 12 * LSB)
     assert tester.choose_code(vrep, read_vg) == 12
-    assert -0.1 < tester.C_DESIGN < 0
+    assert -0.15 < tester.C_DESIGN < -0.06
