@@ -5,8 +5,9 @@
 CONFIG  := signoff/kobolt.toml
 PYTHON  ?= python3
 CORNER  ?= tt
+DRAWN   := kobolt_gm kobolt_pair kobolt_load
 
-.PHONY: test gain bench signoff plots pending crossings clean
+.PHONY: test gain bench signoff plots layout layout-png pending crossings clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -31,6 +32,14 @@ crossings:
 # datasheet plots from the last sign-off run
 plots:
 	$(PYTHON) doc/plots.py
+
+# drawn cells into build/gds
+layout:
+	$(PYTHON) layout/kobolt_layout.py
+
+# committed PNG views of the drawn cells
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py $(DRAWN)
 
 pending:
 	@cat signoff/pending

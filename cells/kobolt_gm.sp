@@ -60,8 +60,4 @@ xcf    g4    vdd   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6                  $ 4
 xcc    d     cs    sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6                  $ 3 pF, bottom plate on the low-impedance cs
 xrs    cs    vss   vss sky130_fd_pr__res_high_po w=1.41 l=20.5                $ 5 kohm DC return
 
-* wire loads, estimated
-cw_d   d     vss   20f
-cw_cs  cs    vss   30f
-
 .ends kobolt_gm

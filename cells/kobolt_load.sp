@@ -12,8 +12,4 @@ xrln ifn vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 xclp ifp vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 $ 1.1 pF: pole near 90 MHz with 0.2 pF outside
 xcln ifn vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
-* wire loads, estimated
-cw_ifp ifp vss 15f
-cw_ifn ifn vss 15f
-
 .ends kobolt_load
