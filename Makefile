@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 DRAWN   := kobolt_gm kobolt_pair kobolt_load
 
-.PHONY: test gain bench signoff plots layout layout-png pending crossings clean
+.PHONY: test gain bench signoff plots layout layout-png pending crossings crossings-schematic clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -25,9 +25,12 @@ bench:
 signoff:
 	signoff run $(CONFIG)
 
-# every bench at the process crossings, outside CI, recorded in doc/crossings.rst
+# every bench at the process crossings, outside CI, recorded in doc/
 crossings:
 	$(PYTHON) corners/crossings.py
+
+crossings-schematic:
+	$(PYTHON) corners/crossings.py --schematic
 
 # datasheet plots from the last sign-off run
 plots:

@@ -12,7 +12,9 @@ Kobolt design review
 The plan was reviewed by working concrete cases through it at the worst
 corners before any circuit was designed. The table below keeps each fault that
 was shown, its severity, the fix and the run or test that covers it. DR-1 to
-DR-10 come from the first review of the plan, DR-11 to DR-13 from a second one.
+DR-10 come from the first review of the plan, DR-11 to DR-13 from a second one,
+and DR-14 to DR-18 from the review of the plan as revised from the first cut's
+figures.
 Each fix is in the circuit or the bench named, and no limit was eased.
 
 .. list-table::
@@ -122,3 +124,49 @@ Each fix is in the circuit or the bench named, and no limit was eased.
      - kobolt_gm holds the only ibias input diode and exports its gate line
        nbias and cascode line ncas. kobolt_vgbias connects only gates to them.
      - idd row and the gain bench's m3_ratio.
+   * - DR-14
+     - high
+     - At ff and 85 C the stability bench broke the bias loop at code 31, where
+       the amplifier was asked for a V_G near 0 V. It measured a railed loop
+       with a margin of 105 to 113 degrees, not the loop that operates at the
+       trimmed V_G of about 0.28 V.
+     - The stability bench trims first and breaks the bias loop at the trimmed
+       code and at 8 codes either side, printing V_G at each. A V_G below
+       0.1 V fails the bench.
+     - stability row at every corner; unit tests of the lowest margin over
+       codes, in both orders and with a railed code.
+   * - DR-15
+     - high
+     - A slip typed into the schematic of a drawn cell is never simulated,
+       because every row simulates the extracted layout, so a model fault
+       planted in kobolt_gm could never be caught.
+     - Circuit faults go into the blocks that stay schematic (kobolt_lo and
+       kobolt_vgbias), each shown by a run to move its row past the limit.
+     - Not built yet. Both circuit faults stand on the pending list.
+   * - DR-16
+     - medium
+     - With RF off the pair carries no DC current, so a model whose switches
+       are bare conductances gives m1 = 0 and beta = 0 at every corner.
+     - The model solves the LO-driven periodic state with the gate charges
+       first, so that m1 holds the charge term.
+     - Not built yet. The model bench, with the noise and model_cg rows, stands
+       on the pending list.
+   * - DR-17
+     - medium
+     - With the constant c taken at tt, the 40 fast dies at -40 C and 1.62 V
+       trimmed to eta of 0.2735 to 0.2835, 0.0035 above the lower limit,
+       because V_T - V_rep fell faster with temperature than Delta rose.
+     - I_rep is halved to 20 uA, so V_rep follows V_T more closely over
+       temperature, and c is set so that the slow and fast corners lie
+       symmetric about 0.30. The fixed part of the string is shortened to keep
+       the codes centred.
+     - eta_trimmed and eta_yield rows; the crossing runs recorded in
+       doc/crossings.rst.
+   * - DR-18
+     - high
+     - A trim fault typed as the fixed part of the string at half its length,
+       or the replica feed at twice its current, is absorbed by the trim and
+       leaves the trimmed eta inside the limits, so it is no fault.
+     - The second circuit fault is the bias amplifier's Miller capacitor typed
+       at a tenth of its width, aimed at the stability row.
+     - Not built yet. It stands on the pending list.

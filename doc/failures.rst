@@ -142,3 +142,37 @@ parameter, changed with alterparam and reset.
 The start-up bench compared the end of the ramp with an operating point taken
 at 0 V of supply, because a PWL source gives its time-zero value to the
 operating point. The supply and bias sources carry DC values of their own.
+
+18. Fast dies trimmed low
+=========================
+
+With the constant c taken from the typical die at 27 C, the trimmed eta of the
+schematic spanned 0.2735 to 0.3123, and every fast die at -40 C and 1.62 V lay
+between 0.2735 and 0.2835. V_T - V_rep fell by up to 0.33 mV/K at ff while
+Delta rose by only 0.16 mV/K, and the typical constant sat at one end of the
+process spread. The replica feed was halved to 20 uA, so V_rep sits deeper in
+weak inversion and falls faster with temperature. Over -40 to 85 C the trimmed
+V_T - V_G then moves by 0 mV at ss, -7 mV at tt and -18 mV at ff. The constant
+c is -101 mV, chosen so that the slow and fast corners lie symmetric about
+0.30, and the fixed part of the string was shortened from 24 to 12.6 kohm to
+keep the codes centred. The trim run at tt, ss and ff on the schematic then
+gave 0.283 to 0.3155 at the corners and 0.280 to 0.320 over the 120 samples at
+-40 C and 1.62 V, with codes 6 to 26.
+
+19. MIM top plate read as wiring
+================================
+
+A MIM drawn with a full met4 top plate extracted 51 fF from each IF output to
+vss, and 120 fF directly between d and cs under Cc. Magic counts met4 over the
+met3 bottom plate although the capm plate lies between them. The top plate is
+now joined by one met4 strip down its centre, which removes that figure at a
+plate resistance well under an ohm.
+
+20. Replica drain coupling on the IF nets
+=========================================
+
+The first drawn pair put 16.9 fF on each of ifp and ifn against an aim of
+15 fF, about 7.5 fF of it coupling between neighbouring drain and cs strips
+across the gate. A wider poly pitch and narrower straps removed little of it.
+The net stays within its 30 fF budget together with the load's side, so it was
+left as drawn.

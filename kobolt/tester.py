@@ -10,9 +10,9 @@ ETA_TARGET = 0.30
 
 # Design value of V_rep - V_T. The tester cannot tell a die's process corner,
 # so one value serves every die. It is set so that the trimmed eta of the slow
-# and fast corners, over temperature and supply, lies symmetric about 0.30 in
-# the trim bench, not to the typical die's own V_rep - V_T.
-C_DESIGN = -0.101
+# and fast corners and of their mismatch samples lies symmetric about 0.30 in
+# the trim bench on the extracted pair, not to the typical die's own value.
+C_DESIGN = -0.098
 
 # plausible readings at 27 C, 1.8 V
 VREP_RANGE = (0.25, 0.85)

@@ -4,7 +4,7 @@ kobolt_pair block testbench
 * ----------------------------------------------------------------------------
 
 .param i_rep=20u
-.param v_crest=0.307
+.param v_crest=0.304
 
 .include ../../cells/kobolt_pair.sp
 
@@ -13,8 +13,8 @@ irep    0     vrep  {i_rep}
 
 * LO crest above the replica voltage
 * The crest V_G + A_LO lies at V_rep - (A_LO sin(0.2 pi) + c) + A_LO, which is
-* V_rep + 0.307 V for A_LO = 0.5 V and the tester's design constant
-* c = V_rep - V_T = -0.101 V.
+* V_rep + 0.304 V for A_LO = 0.5 V and the tester's design constant
+* c = V_rep - V_T = -0.098 V.
 bgp     gp    0     v = v(vrep) + {v_crest}
 bgn     gn    0     v = v(vrep) + {v_crest}
 
