@@ -31,7 +31,10 @@ Each fix is in the circuit or the bench named, and no limit was eased.
      - A plain 1:32 mirror sees 0.55 V on its reference and 1.0 V on M3, so M3
        carries 1.96 to 2.27 mA at tt and the supply current exceeds 2.2 mA.
      - The reference is cascoded exactly like M3 (kobolt_gm).
-     - idd row; the gain bench prints m3_ratio, I(M3) over 32 ibias.
+     - idd row. The kobolt_gm block deck prints I(M3) over 32 ibias on the
+       extracted cell at each corner of the core configuration, and the gain
+       bench prints it as m3_ratio where kobolt_gm is simulated as its
+       schematic.
    * - DR-2
      - high
      - The paper's closed forms assume a DC tail current and drains at AC
@@ -48,7 +51,9 @@ Each fix is in the circuit or the bench named, and no limit was eased.
        current reaches the pair.
      - M3 is cascoded, M4 is long, and the gain chain is budgeted with the
        reflected load at eta = 0.27.
-     - cg row at every corner; the gain bench prints k.
+     - cg row at every corner on the extracted core, and the |Z_d| row of
+       kobolt_gm. The gain bench prints k where kobolt_gm is simulated as its
+       schematic.
    * - DR-4
      - medium
      - The gate-drain capacitance of a switch carries about 38 uA at the LO

@@ -43,7 +43,7 @@ def main():
     panel(gain, table["cg"], [12], "conversion gain, dB")
     panel(duty, table["eta_trimmed"], [0.27, 0.33], "trimmed eta")
     duty.set_xlabel("corner, temperature C / supply V")
-    figure.suptitle("kobolt, schematic, signoff run over corners")
+    figure.suptitle("kobolt, extracted core, signoff run over corners")
     figure.savefig(OUTPUT, dpi=80)
 
 
