@@ -157,7 +157,12 @@ c is -101 mV, chosen so that the slow and fast corners lie symmetric about
 0.30, and the fixed part of the string was shortened from 24 to 12.6 kohm to
 keep the codes centred. The trim run at tt, ss and ff on the schematic then
 gave 0.283 to 0.3155 at the corners and 0.280 to 0.320 over the 120 samples at
--40 C and 1.62 V, with codes 6 to 26.
+-40 C and 1.62 V, with codes 6 to 26. On the extracted core, with the LO drive
+reset to 0.500 V at the gate and c at -98 mV, the sign-off run on commit
+ef00a18 gave 0.281 to 0.312 at the corners and 0.278 to 0.3185 over the
+samples. The plan's target of 0.28 to 0.32 is missed by 0.002 at the lowest
+fast sample, because V_T - V_rep differs by about 20 mV between the slow and
+fast corners and one tester constant cannot follow it.
 
 19. MIM top plate read as wiring
 ================================
@@ -176,3 +181,14 @@ The first drawn pair put 16.9 fF on each of ifp and ifn against an aim of
 across the gate. A wider poly pitch and narrower straps removed little of it.
 The net stays within its 30 fF budget together with the load's side, so it was
 left as drawn.
+
+21. Common source over its wiring budget
+========================================
+
+As extracted, cs carries 57.6 fF against its budget of 50 fF (38.4 fF in
+kobolt_gm, 19.2 fF in kobolt_pair). Of this, 11.1 fF is one capacitor to d that
+Magic places under the met4 strip of Cc's top plate, in parallel with Cc, and
+14.7 fF is coupling in the pair between the cs and drain columns. A strip of
+0.4 um instead of 1.6 um brought the sum only to 53.7 fF, so the strip was
+kept. The extracted core loses 0.17 dB of gain at the worst corner against the
+schematic with estimated loads, and the budget miss is left as drawn.

@@ -35,43 +35,124 @@ The mixer has five leaf blocks, joined in `cells/kobolt.sp`.
 ```
 
 kobolt_gm holds the only ibias input diode. kobolt_vgbias connects gates only
-to its mirror line nbias and cascode line ncas.
+to its mirror line nbias and cascode line ncas. kobolt_gm, kobolt_pair and
+kobolt_load are drawn, and kobolt_lo and kobolt_vgbias stay schematic.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/kobolt.toml` on the schematic
-(no block is drawn yet), with the code of each run trimmed at 27 C and 1.8 V by
-the tester procedure and then held. Every figure is a transistor-level
-ngspice result.
+The figures below come from `signoff run signoff/kobolt.toml` on commit
+ef00a18, in which kobolt_gm, kobolt_pair and kobolt_load are simulated from
+their extracted layouts (capacitance only) and kobolt_lo and kobolt_vgbias from
+their schematics with estimated wire loads. The code of each run is trimmed at
+27 C and 1.8 V by the tester procedure and then held. Every figure is a
+transistor-level ngspice result.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| function_tt, conversion gain at tt, 1.8 V, 27 C | >= 12 dB | 18.2 dB | | | schematic |
-| cg, conversion gain, -40 and 85 C, 1.62 and 1.98 V | >= 12 dB | 17.2 to 19.4 dB | 15.8 to 18.3 dB | 17.8 to 20.2 dB | schematic |
-| eta_trimmed, -40, 27, 85 C, 1.62 and 1.98 V | 0.27 to 0.33 | 0.295 to 0.303 | 0.304 to 0.307 | 0.275 to 0.293 | schematic |
-| eta_untrimmed, code 16 (stretch, reported) | 0.27 to 0.33 | 0.275 to 0.284 | 0.309 to 0.311 | 0.240 to 0.259 | schematic |
-| eta_yield, 40 samples at 1.62 V and -40 C | >= 0.95 | 1.00 | 1.00 | 1.00 | schematic |
-| idd, supply current with ibias | <= 2.2 mA | 1.78 mA | | | schematic |
-| stability, lowest phase margin | >= 45 deg | 76.1 deg | 74.0 deg | 77.4 deg | schematic |
-| startup, settling after the supply ramp | <= 10 us | 0.50 us | 0.59 us | 0.46 us | schematic |
+| function_tt, conversion gain at tt, 1.8 V, 27 C | >= 12 dB | 18.16 dB | | | extracted core |
+| cg, conversion gain, -40 and 85 C, 1.62 and 1.98 V | >= 12 dB | 17.12 to 19.30 dB | 15.71 to 18.10 dB | 17.84 to 20.32 dB | extracted core |
+| eta_trimmed, -40, 27, 85 C, 1.62 and 1.98 V | 0.27 to 0.33 | 0.2995 to 0.3050 | 0.3105 to 0.3122 | 0.2810 to 0.2960 | extracted core |
+| eta_untrimmed, code 16 (stretch, reported) | 0.27 to 0.33 | 0.289 to 0.295 | 0.315 to 0.317 | 0.260 to 0.276 | extracted core |
+| eta_yield, 40 samples at 1.62 V and -40 C | >= 0.95 | 1.00 | 1.00 | 1.00 | extracted core |
+| idd, supply current with ibias | <= 2.2 mA | 1.763 mA | | | extracted core |
+| stability, lowest phase margin | >= 45 deg | 76.9 to 78.1 deg | 75.8 to 77.0 deg | 78.1 to 79.2 deg | extracted core |
+| startup, settling after the supply ramp, worse of two ibias orders | <= 10 us | 3.58 to 3.60 us | 3.66 to 3.72 us | 3.51 to 3.54 us | extracted core |
 | noise, 100 kHz IF, input-referred DSB | <= 8 nV/rtHz | not built | | | model |
 | model_cg, model against transistors | <= 1 dB | not built | | | model |
 
 The ss corner pairs slow devices with low resistance and high capacitance, the
-ff corner fast devices with high resistance and low capacitance. In the mismatch
-runs the trimmed codes span 5 to 22 (tt), 9 to 28 (ss) and 3 to 17 (ff), and the
-trimmed eta of the 120 samples lies between 0.2735 and 0.3123.
+ff corner fast devices with high resistance and low capacitance. In the same
+run the mismatch samples trim to codes 9 to 21 (tt), 12 to 25 (ss) and 8 to 18
+(ff), and their trimmed eta lies between 0.2968 and 0.3060 (tt), 0.3086 and
+0.3185 (ss) and 0.2780 and 0.2888 (ff). The plan's target of 0.28 to 0.32 for
+every sample is therefore missed by 0.002 at the lowest fast sample, while the
+specification's limits hold with 0.008 to spare. The largest part of the spread
+is the difference of V_T - V_rep between the slow and fast corners, which one
+tester constant cannot follow.
+
+The worst-corner gain on the extracted core is 15.71 dB, against 15.88 dB on
+the schematic with estimated wire loads (design run of the gain bench at tt,
+ss and ff on commit 9fceb7d). The stability bench breaks the bias loop at the
+trimmed code and at 8 codes either side, and the start-up bench ramps the
+supply with ibias present and with ibias arriving 2 us after the supply has
+settled. The late order sets the startup figure.
+
+At the process crossings that the corners leave out (ss with high resistance,
+ff with low resistance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V),
+`make crossings` on commit 5abf3b3 ran every bench on the extracted core and
+recorded the output in `doc/crossings.rst`. Every row held there: conversion
+gain of at least 16.46 dB (ff with low resistance, 85 C, 1.62 V), trimmed eta of
+0.283 to 0.312, phase margin of at least 76.3 deg, start-up within 3.70 us and
+supply current of at most 1.76 mA. The kobolt_gm deck read |Z_d| of at least
+822 ohm (sf, -40 C, 1.62 V) and I(M3)/(32 ibias) of 0.968 to 1.017. The same run
+on the schematics (`make crossings-schematic`, `doc/crossings_schematic.rst`)
+also met every row, but read I(M3)/(32 ibias) of 0.903 to 0.949 at sf and 1.050
+to 1.078 at fs, outside the 5% that the current budget allows. The schematic
+writes M3 as one device of 64 fingers and the reference as one of 2, where the
+drawn cell extracts every finger on its own. The cause was not traced further,
+because the rows simulate the drawn cell.
 
 The figure below plots the conversion gain and the trimmed eta of each point
 of that run. It is drawn by `doc/plots.py` from the run's values.
 
-![Conversion gain and trimmed eta over corners, schematic](doc/kobolt_corners.png)
+![Conversion gain and trimmed eta over corners, extracted core](doc/kobolt_corners.png)
 
-The specification holds conversion gain on the extracted core. Until
-kobolt_gm, kobolt_pair and kobolt_load are drawn, the cg figures are schematic
-figures, and the three cells stand on the pending list.
+## 3 Layout
 
-## 3 Ports
+kobolt_gm, kobolt_pair and kobolt_load are drawn by `layout/kobolt_layout.py`
+(`make layout`), which writes their GDS into build/gds. The switching pair is
+one row of 6 um fingers at L = 0.15 um, with M1, M2 and the replica MR
+interleaved on one centroid, end dummies, and a dummy poly at each break of the
+replica's own diffusion. In kobolt_gm the cascode M3c and M3 form one stacked
+device with x3 in shared diffusion, the mirror reference sits inside the same
+diffusion, and Cc lies on the edge that faces the pair. kobolt_load is drawn in
+mirror image. Every MIM top plate is joined by one met4 strip down its centre,
+because Magic reads a full met4 plate over the met3 plate as wiring
+capacitance although the capm plate screens it.
+
+`signoff run signoff/kobolt_core.toml` checks the three cells: no DRC error in
+KLayout or Magic, an LVS match, extraction, and one row of each cell's own on
+its extracted netlist. The rows below come from that run on commit ef00a18.
+
+| cell | size | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| kobolt_gm | 105 x 100 um | impedance at d at 1 GHz, Cc branch taken out | >= 800 ohm | 982 ohm | 883 ohm | 1026 ohm |
+| kobolt_pair | 225 um2 | switch on-resistance at the LO crest | <= 150 ohm | 73 ohm | 53 ohm | 108 ohm |
+| kobolt_load | 1976 um2 | IF pole with 0.2 pF outside | 50 to 200 MHz | 81 MHz | 89 MHz | 76 MHz |
+
+The kobolt_gm deck also prints I(M3)/(32 ibias), which is 0.996 (tt), 0.972
+(ss) and 1.017 (ff) on the extracted cell.
+
+The wiring capacitance of each budgeted net is listed below. It is the sum of
+every extracted capacitor that touches the net, to vss and to other nets, from
+`signoff extract signoff/kobolt_core.toml` and `python3 -m kobolt.wiring` on
+commit ef00a18. The budget holds for the net over all drawn cells.
+
+| net | kobolt_gm | kobolt_pair | kobolt_load | total | budget |
+|---|---|---|---|---|---|
+| d | 39.7 fF | | | 39.7 fF | 40 fF |
+| cs | 38.4 fF | 19.2 fF | | 57.6 fF | 50 fF |
+| gp | | 8.9 fF | | 8.9 fF | 30 fF |
+| gn | | 8.5 fF | | 8.5 fF | 30 fF |
+| ifp | | 17.0 fF | 8.9 fF | 25.9 fF | 30 fF |
+| ifn | | 17.0 fF | 8.9 fF | 25.9 fF | 30 fF |
+
+As extracted, cs misses its budget by 7.6 fF. Of d and cs, 11.1 fF is one
+capacitor between the two that Magic places under the met4 strip of Cc's top
+plate, where the capm plate lies between the strip and the bottom plate. It
+stands in parallel with the 3 pF of Cc and does not load cs to ground. Without
+it, cs carries 46.5 fF and d 28.6 fF. Of the pair's 19.2 fF on cs, 14.7 fF is
+coupling to the drain columns across the gates.
+
+![kobolt_gm](doc/kobolt_gm.png)
+
+![kobolt_pair](doc/kobolt_pair.png)
+
+![kobolt_load](doc/kobolt_load.png)
+
+The pictures are made from the GDS by `layout/plot_layout.py` (`make layout-png`).
+
+## 4 Ports
 
 The top cell `kobolt` has the following ports.
 
@@ -86,26 +167,33 @@ The top cell `kobolt` has the following ports.
 | vrep | output | replica voltage for the tester, unloaded in operation |
 | vg | output | switch gate bias V_G for the tester, unloaded in operation |
 
-## 4 Trim at test
+## 5 Trim at test
 
 At 27 C and 1.8 V the tester reads vrep, then steps the code up from 0 and reads
 vg at each code until vrep - vg passes the target
 A_LO sin(pi (1/2 - 0.30)) + c with A_LO = 0.5 V. It keeps the code whose
-reading lies nearest the target. The constant c = V_rep - V_T = -55.6 mV was
-taken from the trim bench at tt, 1.8 V and 27 C on the schematic, and serves
-every die, because the tester cannot tell a die's process corner. A reading that
-is missing, not a number, outside its plausible range, or that does not step by
-one LSB raises an error. A die whose code would fall outside 0 to 31, or whose
-V_G falls below the bias amplifier's range, is untrimmable and counts as a yield
-miss. The procedure is `kobolt/tester.py`.
+reading lies nearest the target. The constant c = V_rep - V_T = -98 mV serves
+every die, because the tester cannot tell a die's process corner. It was chosen
+in trim runs on the extracted pair so that the trimmed eta of the slow and fast
+corners and of their mismatch samples lies about symmetric around 0.30. A
+reading that is missing, not a number, outside its plausible range, or that
+does not step by one LSB raises an error. A die whose code would fall outside 0
+to 31, or whose V_G falls below the bias amplifier's range, is untrimmable and
+counts as a yield miss. The procedure is `kobolt/tester.py`.
 
-## 5 Use
+## 6 Use
 
 The project needs the SKY130A PDK under `$PDK_ROOT`, ngspice 45 with its shared
-library, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off
-command `signoff`, which judges every row. Only a run whose last line reads
-SIGNOFF PASS is signed off. At present `signoff run` ends SIGNOFF OPEN, with the
-open items listed in `signoff/pending`.
+library, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module,
+and the sign-off command `signoff`, which judges every row and runs DRC, LVS
+and extraction of the drawn cells. Only a run whose last line reads SIGNOFF
+PASS is signed off. At present `signoff run signoff/kobolt.toml` ends SIGNOFF
+OPEN, with the open items listed in `signoff/pending`, and
+`signoff run signoff/kobolt_core.toml` ends SIGNOFF PASS.
+
+The drawn cells must be built before any bench that simulates them:
+
+    make layout
 
 The main job, the gain bench at the typical corner:
 
@@ -116,14 +204,21 @@ The tests of the tester procedure and the measurements:
     make test
 
 `make bench BENCH=trim CORNER=ss` runs any bench at one corner, and
-`make signoff` runs the whole sign-off as CI does.
+`make signoff` runs the whole sign-off of the mixer as CI does. `.ci/run` runs
+the tests, the layout and both sign-off configurations, in about 22 minutes on
+8 cores.
 
-## 6 Open items
+`make crossings` runs every bench at the process crossings that the corners
+leave out (ss with high resistance and low capacitance, ff with low resistance
+and high capacitance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V) on
+the extracted core, and records the output in `doc/crossings.rst`.
+`make crossings-schematic` does the same on the schematics, into
+`doc/crossings_schematic.rst`. Neither runs in CI. `make layout-png` remakes the
+layout pictures.
 
-The model bench (noise and model_cg rows), the layouts of kobolt_gm, kobolt_pair
-and kobolt_load with their extracted runs, and the planted faults are not built
-yet. Each stands in `signoff/pending` with its reason. The crossing runs outside
-CI (ss with high resistance, ff with low resistance, fast and hot at 1.62 V,
-slow and cold) have not been run yet. The design review of the plan is in
-`doc/design_review.rst` and the design failures met so far in
-`doc/failures.rst`.
+## 7 Open items
+
+The model bench (noise and model_cg rows) and the two planted circuit faults are
+not built yet. Each stands in `signoff/pending` with its reason. The design
+review of the plan is in `doc/design_review.rst` and the design failures met so
+far in `doc/failures.rst`.
