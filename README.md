@@ -93,7 +93,7 @@ drawn cell extracts every finger on its own. The cause was not traced further,
 because the rows simulate the drawn cell.
 
 The figure below plots the conversion gain and the trimmed eta of each point
-of that run. It is drawn by `doc/plots.py` from the run's values.
+of the sign-off run. It is drawn by `doc/plots.py` from the run's values.
 
 ![Conversion gain and trimmed eta over corners, extracted core](doc/kobolt_corners.png)
 
