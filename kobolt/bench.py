@@ -179,8 +179,9 @@ def _schematic_probes(rig):
     An extracted kobolt_gm has other device names, so the probes are read only
     from the schematic; the cell's own row deck reports the mirror ratio there.
     """
+    rig.op()
     try:
-        return rig.op(M3 + "[gm]", M3 + "[id]")
+        return [rig.simulator.value(M3 + "[gm]"), rig.simulator.value(M3 + "[id]")]
     except SimulationError:
         return None
 

@@ -85,8 +85,9 @@ gain of at least 16.46 dB (ff with low resistance, 85 C, 1.62 V), trimmed eta of
 0.283 to 0.312, phase margin of at least 76.3 deg, start-up within 3.70 us and
 supply current of at most 1.76 mA. The kobolt_gm deck read |Z_d| of at least
 822 ohm (sf, -40 C, 1.62 V) and I(M3)/(32 ibias) of 0.968 to 1.017. The same run
-on the schematics (`make crossings-schematic`, `doc/crossings_schematic.rst`)
-also met every row, but read I(M3)/(32 ibias) of 0.903 to 0.949 at sf and 1.050
+on the schematics (`make crossings-schematic`, `doc/crossings_schematic.rst`),
+in which the three drawn cells carry no estimated wire loads because their
+extraction replaces them, also met every row, but read I(M3)/(32 ibias) of 0.903 to 0.949 at sf and 1.050
 to 1.078 at fs, outside the 5% that the current budget allows. The schematic
 writes M3 as one device of 64 fingers and the reference as one of 2, where the
 drawn cell extracts every finger on its own. The cause was not traced further,
@@ -205,7 +206,7 @@ The tests of the tester procedure and the measurements:
 
 `make bench BENCH=trim CORNER=ss` runs any bench at one corner, and
 `make signoff` runs the whole sign-off of the mixer as CI does. `.ci/run` runs
-the tests, the layout and both sign-off configurations, in about 22 minutes on
+the tests, the layout and both sign-off configurations, in about 20 minutes on
 8 cores.
 
 `make crossings` runs every bench at the process crossings that the corners
