@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 DRAWN   := kobolt_gm kobolt_pair kobolt_load
 
-.PHONY: test gain bench signoff plots layout layout-png pending crossings crossings-schematic clean
+.PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -32,9 +32,12 @@ crossings:
 crossings-schematic:
 	$(PYTHON) corners/crossings.py --schematic
 
-# datasheet plots from the last sign-off run
-plots:
-	$(PYTHON) doc/plots.py
+# datasheet plots and tables from the last sign-off run and a typical model run
+DATASHEET_RUN := build/datasheet
+
+datasheet: layout-png
+	KOBOLT_DATASHEET=1 signoff sim $(CONFIG) model --corner tt --at temp=27 --at vdd=1.8 --out $(DATASHEET_RUN)
+	$(PYTHON) doc/datasheet.py
 
 # drawn cells into build/gds
 layout:

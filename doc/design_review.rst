@@ -42,8 +42,10 @@ Each fix is in the circuit or the bench named, and no limit was eased.
        load at cs, so a copied model reads 1.5 to 2.5 dB high.
      - The model solves kobolt's own periodic node equations and keeps the
        closed forms as limits.
-     - Not built yet. The model bench, its limit tests and the model_cg row
-       stand on the pending list.
+     - kobolt/model.py with tests/test_model.py: the memoryless limit with a
+       DC tail current, hard switching against gm3 (2/pi) sin(pi eta) RL, and
+       square-wave switches against the paper's fast-settling limit. The
+       model_cg row at every corner (0.19 to 0.35 dB in the design run).
    * - DR-3
      - medium
      - At ss, 85 C and 1.62 V the on switch reflects 133 ohm per kohm of RL
@@ -147,15 +149,22 @@ Each fix is in the circuit or the bench named, and no limit was eased.
        planted in kobolt_gm could never be caught.
      - Circuit faults go into the blocks that stay schematic (kobolt_lo and
        kobolt_vgbias), each shown by a run to move its row past the limit.
-     - Not built yet. Both circuit faults stand on the pending list.
+     - Two [[fault]] entries in signoff/kobolt.toml, both in blocks that stay
+       schematic. tests/faults/lo_cap_on_lop.patch (kobolt_lo) moves the noise
+       row to 10500 to 26500 nV/rtHz at all 12 points, and
+       tests/faults/miller_cap_tenth.patch (kobolt_vgbias) moves the stability
+       row to 25.4 to 31.2 deg at all 12 points, in design runs of the model
+       and stability benches on the patched copy.
    * - DR-16
      - medium
      - With RF off the pair carries no DC current, so a model whose switches
        are bare conductances gives m1 = 0 and beta = 0 at every corner.
      - The model solves the LO-driven periodic state with the gate charges
        first, so that m1 holds the charge term.
-     - Not built yet. The model bench, with the noise and model_cg rows, stands
-       on the pending list.
+     - The model's periodic state and the m1 charge term. The memoryless test
+       case carries a DC tail current, so beta is not zero there (0.64 mS).
+       On the extracted core beta is 2.8 to 4.2 uS, and the switches' flicker
+       adds at most 0.025 nV/rtHz to the noise row.
    * - DR-17
      - medium
      - With the constant c taken at tt, the 40 fast dies at -40 C and 1.62 V
@@ -174,4 +183,6 @@ Each fix is in the circuit or the bench named, and no limit was eased.
        leaves the trimmed eta inside the limits, so it is no fault.
      - The second circuit fault is the bias amplifier's Miller capacitor typed
        at a tenth of its width, aimed at the stability row.
-     - Not built yet. It stands on the pending list.
+     - The miller_cap_tenth fault, failing the stability row at all 12
+       points (25.4 to 31.2 deg against a worst margin of 75.8 deg without
+       it).

@@ -192,3 +192,35 @@ Magic places under the met4 strip of Cc's top plate, in parallel with Cc, and
 0.4 um instead of 1.6 um brought the sum only to 53.7 fF, so the strip was
 kept. The extracted core loses 0.17 dB of gain at the worst corner against the
 schematic with estimated loads, and the budget miss is left as drawn.
+
+22. Noise of a transistor counted twice
+=======================================
+
+The first model bench summed every vector that a .noise run with device
+contributions leaves. ngspice gives a MOSFET's total as onoise.NAME and each of
+its parts (id, 1overf, igb and others) under a longer name, and a resistor's
+total as onoise_NAME with _thermal and _1overf parts, so the transistors were
+counted about twice. The bench now keeps only the names that no other name
+extends, and refuses a run whose totals do not add up in power to the output
+spectrum within 1%. The first version of that check used numpy's default
+absolute tolerance of 1e-8, far above densities near 1e-17 V^2/Hz, and passed
+any sum. Its unit test caught this, and the tolerance is now relative only.
+
+23. Noise run without an AC input
+=================================
+
+The benches' RF source has no AC magnitude, because the transient needs none.
+.noise then warned that its input source had no AC value and aborted. The
+model bench sets the input source's AC magnitude to 1 for each noise run and
+back to 0 after it.
+
+24. Hard switching converges slowly in the harmonic model
+=========================================================
+
+With C_p = 0 the voltage at cs jumps each time both switches turn off, and the
+gain of the harmonic model converges like 1/N: with the switches' conductance
+ramping over 50 mV, N = 128 reads 0.061 dB above gm3 (2/pi) sin(pi eta) RL and
+N = 256 0.015 dB. The limit test therefore gives N itself, and converged()
+doubles N rather than adding a few harmonics at a time, so that the step it
+compares is not much smaller than the error. On the extracted core C_p and the
+gate capacitances smooth cs, and N = 16 to 32 settles within 0.01 dB.

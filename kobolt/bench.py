@@ -21,6 +21,10 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 UNTRIMMED_CODE = 16
 DRAIN_VOLTS = 0.01
 
+# gain transient, one IF period after 100 ns of settling
+GAIN_STOP, GAIN_STEP = 200e-9, 10e-12
+GAIN_WINDOW = (100e-9, 200e-9)
+
 # loop probes
 CODE_SPREAD = 8           # codes either side of the trimmed one, the mismatch spread at one corner
 VG_OPERATING = 0.1        # lowest V_G at which the bias amplifier is not railed
@@ -44,7 +48,7 @@ rlop lop_s lop 50
 vlon lon_s 0 dc 0 sin(0 -%(lo)g %(flo)g)
 rlon lon_s lon 50
 vrf rf_s 0 dc 0 sin(0 %(rf)g %(frf)g)
-rrf rf_s rf 50
+rrf rf_s rf 50 noisy=0
 vt4 trim4 0 dc 0
 vt3 trim3 0 dc 0
 vt2 trim2 0 dc 0
@@ -64,13 +68,20 @@ def deck(name, setting, top_level=False, rf=0.0):
 class Rig:
     """A bench circuit loaded once, so that trim and measurement share one mismatch sample."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, name="bench"):
         self.folder = Path(folder)
         self.simulator = Simulator(open(self.folder / "ngspice.log", "w"), start=True)
-        path = self.folder / "bench.sp"
+        self.loaded = False
+        self.load(deck, name)
+
+    def load(self, deck, name):
+        """Replace the circuit by another deck; the session and its log stay."""
+        if self.loaded:
+            self.simulator.command("remcirc")
+        path = self.folder / f"{name}.sp"
         path.write_text(deck)
         self.simulator.load(path)
-        self.vdd = None
+        self.loaded, self.vdd = True, None
 
     def condition(self, temp, vdd, code):
         self.simulator.command(f"option temp={temp}")
@@ -120,7 +131,7 @@ def _environment():
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
             "folder": os.environ["SIGNOFF_DIR"], "ibias": IBIAS, "lo": LO_SOURCE, "flo": LO_FREQUENCY,
-            "frf": RF_FREQUENCY}
+            "frf": RF_FREQUENCY, "sample": bool(os.environ.get("SIGNOFF_SEED"))}
 
 
 def _print(name, value):
@@ -153,13 +164,18 @@ def trim_bench(setting):
     rig.condition(setting["temp"], setting["vdd"], code)
     vrep, vg, tap = rig.op("vrep", "vg", "xvgbias.tap")
     eta, amplitude = _duty_cycle(rig)
-    rig.set_code(UNTRIMMED_CODE)
-    eta_untrimmed, _ = _duty_cycle(rig)
 
     ok = trimmable and 0.27 <= eta <= 0.33
     threshold = vg + amplitude * math.cos(math.pi * eta)
     _print("eta", eta)
-    _print("eta_untrimmed", eta_untrimmed)
+
+    # A mismatch sample serves the yield row alone, and the spread before trim
+    # is a corner figure, so a sample skips the untrimmed run. It costs as much
+    # as the trimmed one, about 40% of the bench.
+    if not setting["sample"]:
+        rig.set_code(UNTRIMMED_CODE)
+        eta_untrimmed, _ = _duty_cycle(rig)
+        _print("eta_untrimmed", eta_untrimmed)
     _print("eta_ok", int(ok))
     _print("code", code)
     _print("trimmable", int(trimmable))
@@ -193,8 +209,8 @@ def gain_bench(setting):
     rig.condition(setting["temp"], setting["vdd"], code)
     probes = _schematic_probes(rig)
     saved = ["ifp", "ifn", GATE, LO_GATE, "vsup#branch"] + ([COUPLING] if probes else [])
-    time, data = rig.tran(saved, "300n", "5p")
-    start, stop = 200e-9, 300e-9
+    time, data = rig.tran(saved, f"{GAIN_STOP:g}", f"{GAIN_STEP:g}")
+    start, stop = GAIN_WINDOW
     output = measure.tone(time, data["ifp"] - data["ifn"], IF_FREQUENCY, start, stop)
     gate = measure.tone(time, data[GATE], RF_FREQUENCY, start, stop)
     lo_gate = measure.tone(time, data[LO_GATE], LO_FREQUENCY, start, stop)
@@ -269,7 +285,12 @@ def stability_bench(setting):
     _print("pm_deg", min(margin, load_margin))
 
 
-BENCHES = {"gain": gain_bench, "trim": trim_bench, "stability": stability_bench}
+def _model_bench(setting):
+    from kobolt.model_bench import model_bench
+    model_bench(setting)
+
+
+BENCHES = {"gain": gain_bench, "trim": trim_bench, "stability": stability_bench, "model": _model_bench}
 
 
 def main(argv):
