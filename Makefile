@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 DRAWN   := kobolt_gm kobolt_pair kobolt_load
 
-.PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic clean
+.PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic crossings-model clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -31,6 +31,10 @@ crossings:
 
 crossings-schematic:
 	$(PYTHON) corners/crossings.py --schematic
+
+# the model bench alone at the crossings, into doc/crossings_model.rst
+crossings-model:
+	$(PYTHON) corners/crossings.py --bench model
 
 # datasheet plots and tables from the last sign-off run and a typical model run
 DATASHEET_RUN := build/datasheet

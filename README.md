@@ -40,25 +40,28 @@ kobolt_load are drawn, and kobolt_lo and kobolt_vgbias stay schematic.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/kobolt.toml` on commit
-ef00a18, in which kobolt_gm, kobolt_pair and kobolt_load are simulated from
-their extracted layouts (capacitance only) and kobolt_lo and kobolt_vgbias from
-their schematics with estimated wire loads. The code of each run is trimmed at
-27 C and 1.8 V by the tester procedure and then held. Every figure is a
-transistor-level ngspice result.
+The figures below come from `signoff run signoff/kobolt.toml` in the CI run
+on commit 02fb470, in which kobolt_gm, kobolt_pair and kobolt_load are
+simulated from their extracted layouts (capacitance only) and kobolt_lo and
+kobolt_vgbias from their schematics with estimated wire loads. The code of each
+run is trimmed at 27 C and 1.8 V by the tester procedure and then held. Every
+figure is a transistor-level ngspice result, except noise, which is a model
+estimate from .noise at 16 frozen LO phases, and model_cg, which compares the
+model with a transistor transient. The datasheet, `doc/datasheet.rst`, gives
+each row with its margin.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | function_tt, conversion gain at tt, 1.8 V, 27 C | >= 12 dB | 18.16 dB | | | extracted core |
-| cg, conversion gain, -40 and 85 C, 1.62 and 1.98 V | >= 12 dB | 17.12 to 19.30 dB | 15.71 to 18.10 dB | 17.84 to 20.32 dB | extracted core |
+| cg, conversion gain, -40 and 85 C, 1.62 and 1.98 V | >= 12 dB | 17.12 to 19.30 dB | 15.72 to 18.10 dB | 17.84 to 20.32 dB | extracted core |
 | eta_trimmed, -40, 27, 85 C, 1.62 and 1.98 V | 0.27 to 0.33 | 0.2995 to 0.3050 | 0.3105 to 0.3122 | 0.2810 to 0.2960 | extracted core |
 | eta_untrimmed, code 16 (stretch, reported) | 0.27 to 0.33 | 0.289 to 0.295 | 0.315 to 0.317 | 0.260 to 0.276 | extracted core |
 | eta_yield, 40 samples at 1.62 V and -40 C | >= 0.95 | 1.00 | 1.00 | 1.00 | extracted core |
 | idd, supply current with ibias | <= 2.2 mA | 1.763 mA | | | extracted core |
 | stability, lowest phase margin | >= 45 deg | 76.9 to 78.1 deg | 75.8 to 77.0 deg | 78.1 to 79.2 deg | extracted core |
 | startup, settling after the supply ramp, worse of two ibias orders | <= 10 us | 3.58 to 3.60 us | 3.66 to 3.72 us | 3.51 to 3.54 us | extracted core |
-| noise, 100 kHz IF, input-referred DSB | <= 8 nV/rtHz | not built | | | model |
-| model_cg, model against transistors | <= 1 dB | not built | | | model |
+| noise, 100 kHz IF, input-referred DSB (estimate) | <= 8 nV/rtHz | 1.11 to 1.61 nV/rtHz | 1.15 to 1.70 nV/rtHz | 1.05 to 1.55 nV/rtHz | model, extracted core |
+| model_cg, model gain less transistor gain | <= 1 dB | 0.22 to 0.30 dB | 0.19 to 0.26 dB | 0.24 to 0.35 dB | model against extracted core |
 
 The ss corner pairs slow devices with low resistance and high capacitance, the
 ff corner fast devices with high resistance and low capacitance. In the same
@@ -70,9 +73,12 @@ specification's limits hold with 0.008 to spare. The largest part of the spread
 is the difference of V_T - V_rep between the slow and fast corners, which one
 tester constant cannot follow.
 
-The worst-corner gain on the extracted core is 15.71 dB, against 15.88 dB on
+The worst-corner gain on the extracted core is 15.72 dB, against 15.88 dB on
 the schematic with estimated wire loads (design run of the gain bench at tt,
-ss and ff on commit 9fceb7d). The stability bench breaks the bias loop at the
+ss and ff on commit 9fceb7d, with the former 300 ns transient). The gain bench
+runs 200 ns at steps of 10 ps and reads its tones over the last 100 ns. Against
+the former run of 300 ns at 5 ps it read within 0.005 dB at tt in a design
+run, in a third of the time. The stability bench breaks the bias loop at the
 trimmed code and at 8 codes either side, and the start-up bench ramps the
 supply with ibias present and with ibias arriving 2 us after the supply has
 settled. The late order sets the startup figure.
@@ -93,10 +99,19 @@ writes M3 as one device of 64 fingers and the reference as one of 2, where the
 drawn cell extracts every finger on its own. The cause was not traced further,
 because the rows simulate the drawn cell.
 
-The figure below plots the conversion gain and the trimmed eta of each point
-of the sign-off run. It is drawn by `doc/plots.py` from the run's values.
+The noise estimate lies between 1.05 and 1.70 nV/rtHz at every corner, most
+of it the transconductor's own noise folded from the LO sidebands (0.96 to
+1.49 nV/rtHz) and the IF-band noise of RL, Rs and the switches (0.44 to
+0.81 nV/rtHz). The switches carry no DC current, so their flicker noise reaches
+the IF only through the charge that the LO moves on cs. The model puts its
+leakage beta at 2.8 to 4.2 uS, and it adds at most 0.025 nV/rtHz. The model
+and the two circuit faults are described in the datasheet.
 
-![Conversion gain and trimmed eta over corners, extracted core](doc/kobolt_corners.png)
+The figure below plots the conversion gain and the noise estimate of each
+point of the sign-off run. It is drawn by `doc/datasheet.py` from the run's
+values.
+
+![Conversion gain and noise estimate over corners, extracted core](doc/kobolt_corners.png)
 
 ## 3 Layout
 
@@ -113,7 +128,8 @@ capacitance although the capm plate screens it.
 
 `signoff run signoff/kobolt_core.toml` checks the three cells: no DRC error in
 KLayout or Magic, an LVS match, extraction, and one row of each cell's own on
-its extracted netlist. The rows below come from that run on commit ef00a18.
+its extracted netlist. The rows below come from the CI run on commit 02fb470
+and equal those of commit ef00a18.
 
 | cell | size | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -188,9 +204,9 @@ The project needs the SKY130A PDK under `$PDK_ROOT`, ngspice 45 with its shared
 library, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module,
 and the sign-off command `signoff`, which judges every row and runs DRC, LVS
 and extraction of the drawn cells. Only a run whose last line reads SIGNOFF
-PASS is signed off. At present `signoff run signoff/kobolt.toml` ends SIGNOFF
-OPEN, with the open items listed in `signoff/pending`, and
-`signoff run signoff/kobolt_core.toml` ends SIGNOFF PASS.
+PASS is signed off. Both `signoff run signoff/kobolt.toml` and
+`signoff run signoff/kobolt_core.toml` end SIGNOFF PASS, and
+`signoff/pending` is empty.
 
 The drawn cells must be built before any bench that simulates them:
 
@@ -200,14 +216,14 @@ The main job, the gain bench at the typical corner:
 
     make gain
 
-The tests of the tester procedure and the measurements:
+The tests of the tester procedure, the measurements and the model:
 
     make test
 
 `make bench BENCH=trim CORNER=ss` runs any bench at one corner, and
 `make signoff` runs the whole sign-off of the mixer as CI does. `.ci/run` runs
 the tests, the layout and both sign-off configurations, in about 20 minutes on
-8 cores.
+8 cores (20 min 12 s on commit 02fb470).
 
 `make crossings` runs every bench at the process crossings that the corners
 leave out (ss with high resistance and low capacitance, ff with low resistance
@@ -215,11 +231,22 @@ and high capacitance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V) on
 the extracted core, and records the output in `doc/crossings.rst`.
 `make crossings-schematic` does the same on the schematics, into
 `doc/crossings_schematic.rst`. Neither runs in CI. `make layout-png` remakes the
-layout pictures.
+layout pictures. `make datasheet` runs the model bench once at tt, 27 C and
+1.8 V with its IF sweep and its eta = 0.5 case, sweeps the model and writes the
+plots and tables of `doc/datasheet.rst` from that run and from the last
+`make signoff`.
 
-## 7 Open items
+## 7 Logic
 
-The model bench (noise and model_cg rows) and the two planted circuit faults are
-not built yet. Each stands in `signoff/pending` with its reason. The design
-review of the plan is in `doc/design_review.rst` and the design failures met so
-far in `doc/failures.rst`.
+Kobolt has no logic. The trim code is a set of static pins that the tester
+drives, decoded by pass gates in the bias generator, so the project has no
+logic testbench, no OpenROAD flow and no logic fault.
+
+## 8 Open items
+
+Nothing stands in `signoff/pending`. The datasheet is `doc/datasheet.rst`,
+the design review of the plan `doc/design_review.rst`, and the design failures
+met so far are in `doc/failures.rst`. Two targets of the plan that are not
+limits of the specification are missed and written down in section 2 and
+section 3: the trimmed eta of the lowest fast sample (0.278 against a target of
+0.28) and the wiring of cs (57.6 fF against a budget of 50 fF).
