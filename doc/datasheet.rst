@@ -256,8 +256,14 @@ split by device.
 alpha is the sum of |p^(n)|^2 relative to gm3^2, where p^(n) carries the RF
 voltage at f + n f_LO into the IF load current at f. beta is m1^(0), the IF
 load current per volt at a switch gate. Both are given at 100 kHz against eta,
-with C_p as extracted and with C_p = 0, in which the network loses the memory
-of cs between the switching instants.
+with C_p as extracted and with C_p = 0, the memoryless values of the
+reference (Generalized Noise Analysis of Active Mixers by Simple Linear Periodic
+Time-Varying Circuit Model, section II). The switches' gate capacitances stay
+in the network at C_p = 0, so beta does not fall to zero there. The eta of
+each row is set through V_G from eta = 1/2 - arcsin((V_T - V_G)/A_LO)/pi, with
+V_T taken where a switch conducts 10% of its conductance at the LO crest. At
+the trimmed bias this gives eta = 0.307 at the typical point, against 0.304 and
+0.305 from the trim bench at 27 C in the CI run.
 
 .. include:: tables/sweep.rst
 
@@ -352,4 +358,7 @@ commit 02fb470. In the CI run each fault failed its row.
 The process crossings that the corners leave out were run outside CI on the
 extracted core and on the schematics (``make crossings``,
 ``make crossings-schematic``). Their results are in doc/crossings.rst and
-doc/crossings_schematic.rst. The model bench was not run at the crossings.
+doc/crossings_schematic.rst. The model bench was run there on its own
+(``make crossings-model``, doc/crossings_model.rst) on the extracted core: the
+noise estimate lies between 1.07 and 1.67 nV/rtHz and the model's gain within
+0.19 to 0.35 dB of the transistors' at all 16 points.

@@ -230,7 +230,10 @@ leave out (ss with high resistance and low capacitance, ff with low resistance
 and high capacitance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V) on
 the extracted core, and records the output in `doc/crossings.rst`.
 `make crossings-schematic` does the same on the schematics, into
-`doc/crossings_schematic.rst`. Neither runs in CI. `make layout-png` remakes the
+`doc/crossings_schematic.rst`. `make crossings-model` runs the model bench
+alone at the crossings, into `doc/crossings_model.rst`, where the noise
+estimate reads 1.07 to 1.67 nV/rtHz and model_cg 0.19 to 0.35 dB. None of them
+runs in CI. `make layout-png` remakes the
 layout pictures. `make datasheet` runs the model bench once at tt, 27 C and
 1.8 V with its IF sweep and its eta = 0.5 case, sweeps the model and writes the
 plots and tables of `doc/datasheet.rst` from that run and from the last
