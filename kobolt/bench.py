@@ -202,21 +202,27 @@ def _schematic_probes(rig):
         return None
 
 
+def gain_transient(rig, extra):
+    """The gain transient: its time, the saved vectors, |v_IF / v_gate| and the gate tone."""
+    time, data = rig.tran(["ifp", "ifn", GATE] + extra, f"{GAIN_STOP:g}", f"{GAIN_STEP:g}")
+    start, stop = GAIN_WINDOW
+    output = measure.tone(time, data["ifp"] - data["ifn"], IF_FREQUENCY, start, stop)
+    gate = measure.tone(time, data[GATE], RF_FREQUENCY, start, stop)
+    return time, data, abs(output) / abs(gate), gate
+
+
 def gain_bench(setting):
     rig = Rig(deck("gain", setting, top_level=True, rf=RF_SOURCE), setting["folder"])
     code, trimmable = rig.trim()
 
     rig.condition(setting["temp"], setting["vdd"], code)
     probes = _schematic_probes(rig)
-    saved = ["ifp", "ifn", GATE, LO_GATE, "vsup#branch"] + ([COUPLING] if probes else [])
-    time, data = rig.tran(saved, f"{GAIN_STOP:g}", f"{GAIN_STEP:g}")
+    time, data, gain, gate = gain_transient(rig, [LO_GATE, "vsup#branch"] + ([COUPLING] if probes else []))
     start, stop = GAIN_WINDOW
-    output = measure.tone(time, data["ifp"] - data["ifn"], IF_FREQUENCY, start, stop)
-    gate = measure.tone(time, data[GATE], RF_FREQUENCY, start, stop)
     lo_gate = measure.tone(time, data[LO_GATE], LO_FREQUENCY, start, stop)
     idd = -measure.average(time, data["vsup#branch"], start, stop)
 
-    _print("cg_db", 20 * math.log10(abs(output) / abs(gate)))
+    _print("cg_db", 20 * math.log10(gain))
     _print("idd_ma", idd * 1e3)
     _print("code", code)
     _print("trimmable", int(trimmable))

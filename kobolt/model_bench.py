@@ -12,8 +12,8 @@ import time
 import numpy as np
 
 from kobolt import measure, model
-from kobolt.bench import (GAIN_STEP, GAIN_STOP, GAIN_WINDOW, GATE, IF_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY,
-                          RF_SOURCE, Rig, _print, deck)
+from kobolt.bench import (GAIN_WINDOW, IF_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY, RF_SOURCE, Rig, _print, deck,
+                          gain_transient)
 from kobolt.ngspice import SimulationError
 
 # model runs
@@ -101,15 +101,12 @@ def _transistors(rig, setting):
     rig.condition(setting["temp"], setting["vdd"], code)
     d, vrep, vg = rig.op("xdut.d", "vrep", "vg")
 
-    saved = ["ifp", "ifn", GATE, "xdut.gp", "xdut.gn"]
-    time, data = rig.tran(saved, f"{GAIN_STOP:g}", f"{GAIN_STEP:g}")
+    time, data, gain, _ = gain_transient(rig, ["xdut.gp", "xdut.gn"])
     start, stop = GAIN_WINDOW
-    output = measure.tone(time, data["ifp"] - data["ifn"], IF_FREQUENCY, start, stop)
-    gate = measure.tone(time, data[GATE], RF_FREQUENCY, start, stop)
     lo = [measure.tone(time, data[node], LO_FREQUENCY, start, stop) for node in ("xdut.gp", "xdut.gn")]
     bias = [measure.average(time, data[node], start, stop) for node in ("xdut.gp", "xdut.gn")]
     return {"code": code, "trimmable": trimmable, "d": d, "vrep": vrep, "vg": vg,
-            "cg": abs(output) / abs(gate), "lo": lo, "bias": bias}
+            "cg": gain, "lo": lo, "bias": bias}
 
 
 # ----------------------------------------------------------------------------
