@@ -7,7 +7,6 @@
 # are committed as generated.
 
 import csv
-import dataclasses
 import json
 import math
 import re
@@ -91,18 +90,13 @@ def where(text):
 
 def at_eta(mixer, v_t, eta):
     amplitude = float(np.mean(np.abs(mixer.lo)))
-    shift = model.gate_for(eta, v_t, amplitude) - float(np.mean(mixer.bias))
-    return dataclasses.replace(mixer, bias=tuple(b + shift for b in mixer.bias))
+    return model.biased(mixer, model.gate_for(eta, v_t, amplitude) - float(np.mean(mixer.bias)))
 
 
 def noise_curve(record, mixer, n, case):
-    frozen = record["frozen"][case]
-    figures = []
-    for k, frequency in enumerate(record["frequencies"]):
-        result = model.transfer(mixer, frequency, n)
-        parts = model.output_noise(result, frozen[k], record["gm_density"], (record["flicker"][k],) * 2)
-        figures.append(model.input_noise(parts["total"], result.cg))
-    return np.array(record["frequencies"]), np.array(figures)
+    figures = model.noise_figures(mixer, n, record["frequencies"], record["frozen"][case], record["gm_density"],
+                                  record["flicker"])
+    return np.array(record["frequencies"]), np.array([figure["total"] for figure in figures])
 
 
 # ----------------------------------------------------------------------------

@@ -391,6 +391,11 @@ def memoryless(mixer):
     return dataclasses.replace(mixer, c_p=0.0)
 
 
+def biased(mixer, shift):
+    """The same network with both gates moved by shift, for another duty cycle."""
+    return dataclasses.replace(mixer, bias=tuple(b + shift for b in mixer.bias))
+
+
 # ----------------------------------------------------------------------------
 # noise
 # ----------------------------------------------------------------------------
@@ -425,3 +430,17 @@ def output_noise(result, frozen, gm_density, switch_density):
     flicker = z_load ** 2 * (abs(result.m1) ** 2 * switch_density[0] + abs(result.m2) ** 2 * switch_density[1])
     return {"frozen": frozen, "transconductor": folded, "flicker": flicker,
             "total": frozen + folded + flicker}
+
+
+def noise_figures(mixer, n, frequencies, frozen, gm_density, flicker):
+    """Input-referred DSB density of each part and in all, V/rtHz, at each frequency.
+
+    frozen and flicker hold one density for each frequency, gm_density one
+    for all; flicker serves both switches.
+    """
+    figures = []
+    for k, frequency in enumerate(frequencies):
+        result = transfer(mixer, frequency, n)
+        parts = output_noise(result, frozen[k], gm_density, (flicker[k], flicker[k]))
+        figures.append({name: input_noise(value, result.cg) for name, value in parts.items()})
+    return figures

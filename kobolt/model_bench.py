@@ -2,7 +2,6 @@
 # model_bench.py      LPTV model against the transistors, and its noise
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import json
 import math
 import os
@@ -218,16 +217,6 @@ class Clock:
         print(f"model: {name} done at {time.time() - self.start:.1f} s", file=sys.stderr)
 
 
-def _noise_figures(mixer, n, frequencies, frozen, gm_density, flicker):
-    """Input-referred DSB density of each part and in all, V/rtHz, at each frequency."""
-    figures = []
-    for k, frequency in enumerate(frequencies):
-        result = model.transfer(mixer, frequency, n)
-        parts = model.output_noise(result, frozen[k], gm_density, (flicker[k], flicker[k]))
-        figures.append({name: model.input_noise(value, result.cg) for name, value in parts.items()})
-    return figures
-
-
 def model_bench(setting):
     clock = Clock()
     datasheet = os.environ.get("KOBOLT_DATASHEET") == "1"
@@ -275,7 +264,7 @@ def model_bench(setting):
     # model
     gain = model.converged(mixer, IF_FREQUENCY)
     plain = model.memoryless(mixer)
-    noise = _noise_figures(mixer, gain.n, frequencies, frozen["trimmed"], gm_density, flicker)
+    noise = model.noise_figures(mixer, gain.n, frequencies, frozen["trimmed"], gm_density, flicker)
     at_noise = model.transfer(mixer, NOISE_FREQUENCIES[-1], gain.n)
     plain_noise = model.transfer(plain, NOISE_FREQUENCIES[-1], model.converged(plain, IF_FREQUENCY).n)
     clock.stage("model")
@@ -305,9 +294,9 @@ def model_bench(setting):
     for name, shift in cases.items():
         if name == "trimmed":
             continue
-        other = dataclasses.replace(mixer, bias=tuple(b + shift for b in bias))
+        other = model.biased(mixer, shift)
         other_gain = model.converged(other, IF_FREQUENCY)
-        figures = _noise_figures(other, other_gain.n, frequencies, frozen[name], gm_density, flicker)
+        figures = model.noise_figures(other, other_gain.n, frequencies, frozen[name], gm_density, flicker)
         _print(f"cg_model_{name}_db", other_gain.cg_db)
         _print(f"noise_{name}_nv", figures[index[100e3]]["total"] * 1e9)
         _print(f"noise_10k_{name}_nv", figures[index[10e3]]["total"] * 1e9)
