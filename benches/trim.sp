@@ -16,7 +16,7 @@ vdn ifn 0 dc 0
 * blocks
 xgm     vdd 0 ibias rf d cs nbias ncas g4 g4 kobolt_gm
 xpair   cs gp gn ifp ifn vrep 0 kobolt_pair
-xlo     lop lon gp gn vg 0 kobolt_lo
-xvgbias vdd 0 nbias ncas trim4 trim3 trim2 trim1 trim0 vrep vg vg kobolt_vgbias
+xlo     lop lon gp gn gate_bias 0 kobolt_lo
+xvgbias vdd 0 nbias ncas trim4 trim3 trim2 trim1 trim0 vrep gate_bias gate_bias vg kobolt_vgbias
 
 .end

@@ -2,7 +2,7 @@
 * kobolt_vgbias.sp  switch gate bias from replica and trim string
 * ----------------------------------------------------------------------------
 
-.subckt kobolt_vgbias vdd vss nbias ncas trim4 trim3 trim2 trim1 trim0 vrep vga vg
+.subckt kobolt_vgbias vdd vss nbias ncas trim4 trim3 trim2 trim1 trim0 vrep vga vg vg_port
 
 * ----------------------------------------------------------------------------
 * Current reference
@@ -184,5 +184,14 @@ xrzero      vga        comp                 vss   sky130_fd_pr__res_high_po w=1.
 * ----------------------------------------------------------------------------
 
 xcdec       vg         vss        sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, LO return path
+
+* ----------------------------------------------------------------------------
+* Tester port
+* ----------------------------------------------------------------------------
+
+* The meter's probe (about 200 pF) hangs on a branch of its own, never on the
+* amplifier output, where the string current flows. The branch carries only
+* the meter's current, so a 10 Mohm meter reads about 1 mV low.
+xrport      vg         vg_port              vss   sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm: the probe's pole stays outside the bias loop
 
 .ends kobolt_vgbias

@@ -209,7 +209,7 @@ and through the charge it moves. N harmonics are doubled until the gain moves
 by less than 0.01 dB. Against the transistor transient of the same bench the
 model reads 0.19 to 0.35 dB low at every corner (model_cg in section 4).
 
-The model bench (``python3 -m kobolt.bench model``) trims the die, reads the
+The model bench (``python3 -m kobolt.model_bench``) trims the die, reads the
 operating point and the LO at each gate from a transistor transient of the
 whole mixer, tabulates g(V) and the capacitances of each extracted switch over
 its gate swing, and reads gm3, the admittance at d, Cc, Rs and C_p from AC runs

@@ -30,22 +30,36 @@ def _resample(time, values, start, stop, points, what):
     return grid, np.interp(grid, time, values)
 
 
+def _at(time, values, instant):
+    if np.iscomplexobj(values):
+        return np.interp(instant, time, values.real) + 1j * np.interp(instant, time, values.imag)
+    return np.interp(instant, time, values)
+
+
 # ----------------------------------------------------------------------------
 # tones
 # ----------------------------------------------------------------------------
 
-def tone(time, values, frequency, start, stop, points_per_period=64):
+def tone(time, values, frequency, start, stop):
     """Complex peak amplitude of the component at frequency over [start, stop].
 
     The window must hold a whole number of periods, so that other harmonics of the
-    same fundamental fall out exactly.
+    same fundamental fall out exactly. The product with the phasor is integrated on
+    the simulator's own time points, never on a coarser grid, because a grid of a few
+    points per IF period folds LO products onto the IF.
     """
     periods = (stop - start) * frequency
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
         raise MeasureError(f"the window holds {periods:.4f} periods of {frequency:g} Hz, not a whole number")
-    points = int(round(periods)) * points_per_period
-    grid, samples = _resample(time, values, start, stop, points, f"tone at {frequency:g} Hz")
-    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+    what = f"tone at {frequency:g} Hz"
+    time, values = _waveform(time, values, what)
+    if start < time[0] - 1e-18 or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"{what}: the window {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([_at(time, values, start)], values[inside], [_at(time, values, stop)]))
+    product = samples * np.exp(-2j * np.pi * frequency * points)
+    return 2 * np.trapezoid(product, points) / (stop - start)
 
 
 def average(time, values, start, stop, points=20000):
@@ -164,3 +178,117 @@ def lowest_margin(readings, floor):
         code, vg = railed[0]
         raise MeasureError(f"V_G is {vg:.3f} V at code {code}, below {floor} V, so the loop there is railed")
     return min((margin, crossing, code) for code, _, margin, crossing in readings)
+
+
+# ----------------------------------------------------------------------------
+# large signals
+# ----------------------------------------------------------------------------
+
+def dbm(amplitude, resistance=50.0):
+    """Power in dBm of a sine of the given peak amplitude, taken as V^2 / (2 R)."""
+    amplitude = float(amplitude)
+    if not (np.isfinite(amplitude) and amplitude > 0):
+        raise MeasureError(f"an amplitude of {amplitude} V has no level in dBm")
+    return float(10 * np.log10(amplitude ** 2 / (2 * resistance) / 1e-3))
+
+
+def intermodulation_frequencies(first, second, lo):
+    """IF frequencies of two RF tones above the LO and of their products.
+
+    Returns the two tones, the third-order products 2 f1 - f2 and 2 f2 - f1, and
+    the second-order product f2 - f1, each as it lands at the IF.
+    """
+    if not (np.isfinite(first) and np.isfinite(second) and np.isfinite(lo)):
+        raise MeasureError("a tone frequency is not a number")
+    if not lo < first < second < 2 * first - lo:
+        raise MeasureError(f"the tones {first:g} and {second:g} Hz must lie above the LO at {lo:g} Hz, "
+                           "second above first, and closer to each other than the first to the LO")
+    return {"fundamental": (first - lo, second - lo),
+            "third": (2 * first - second - lo, 2 * second - first - lo),
+            "second": (second - first,)}
+
+
+def differential(time, positive, negative, frequency, start, stop):
+    """Tones of a differential pair at one frequency: (of p - n, of (p + n) / 2)."""
+    positive, negative = np.asarray(positive), np.asarray(negative)
+    if positive.shape != negative.shape:
+        raise MeasureError("the two outputs of the pair differ in length")
+    return (tone(time, positive - negative, frequency, start, stop),
+            tone(time, (positive + negative) / 2, frequency, start, stop))
+
+
+def extremes(time, values, start, stop):
+    """Least and greatest value over [start, stop], on the simulator's own points."""
+    time, values = _waveform(time, values, "extremes")
+    if start < time[0] - 1e-18 or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise MeasureError(f"extremes: the window {start:g} to {stop:g} s is not inside the run")
+    inside = (time >= start) & (time <= stop)
+    samples = np.concatenate(([_at(time, values, start)], values[inside], [_at(time, values, stop)])).real
+    return float(samples.min()), float(samples.max())
+
+
+def peak(time, waveforms, start, stop):
+    """Largest excursion about 0 V over [start, stop] of any of the waveforms."""
+    if not waveforms:
+        raise MeasureError("no waveform to take a peak of")
+    return max(max(-low, high) for low, high in (extremes(time, values, start, stop) for values in waveforms))
+
+
+def compression_point(levels, gains_db, reference_db, drop=1.0):
+    """Input amplitude at which the gain first falls drop dB below reference_db.
+
+    levels are the input amplitudes of the runs and gains_db their gains. Between
+    the two runs either side of the point, the fall in dB is taken as a power of
+    the amplitude, or as linear in it where the lower run shows no fall at all.
+    """
+    levels, gains = np.asarray(levels, float), np.asarray(gains_db, float)
+    if levels.ndim != 1 or levels.size < 2 or gains.shape != levels.shape:
+        raise MeasureError("compression: give a gain for each of at least two levels")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains)) and np.isfinite(reference_db)):
+        raise MeasureError("compression: a level or gain is not a number")
+    if np.any(levels <= 0) or np.unique(levels).size != levels.size or not drop > 0:
+        raise MeasureError("compression: levels must be positive and distinct, and the drop positive")
+    order = np.argsort(levels)
+    levels, fall = levels[order], reference_db - gains[order]
+    if fall[0] >= drop:
+        raise MeasureError(f"compression: the gain has fallen {fall[0]:.2f} dB already at the lowest level")
+    beyond = np.nonzero(fall >= drop)[0]
+    if not beyond.size:
+        raise MeasureError(f"compression: the gain falls at most {fall.max():.2f} dB up to {levels[-1]:g}")
+    i = beyond[0]
+    (a0, a1), (c0, c1) = levels[i - 1:i + 1], fall[i - 1:i + 1]
+    if c0 > 0:
+        power = np.log(c1 / c0) / np.log(a1 / a0)
+        return float(a0 * (drop / c0) ** (1 / power))
+    return float(a0 + (drop - c0) * (a1 - a0) / (c1 - c0))
+
+
+def intercept(tone_dbm, fundamentals, products, order, tolerance=0.3):
+    """Input intercept point of one intermodulation product, from runs at two or more levels.
+
+    tone_dbm is the input level of each tone in each run. fundamentals and products
+    are the output amplitudes in each run, each a number or the values either side;
+    each run pairs its weakest fundamental with its strongest product. The slopes
+    are fitted over the runs, in dB per dB. The intercept is the lowest that any
+    run gives, and None where the product does not rise at order +/- tolerance.
+    Returns (intercept_dbm, product_slope, fundamental_slope, product_dbc).
+    """
+    tone_dbm = np.asarray(tone_dbm, float)
+    if tone_dbm.ndim != 1 or tone_dbm.size < 2 or len(fundamentals) != tone_dbm.size or len(products) != tone_dbm.size:
+        raise MeasureError("intercept: give the fundamentals and products of each of at least two levels")
+    weakest = np.array([np.min(np.abs(np.atleast_1d(np.asarray(value, complex)))) for value in fundamentals])
+    strongest = np.array([np.max(np.abs(np.atleast_1d(np.asarray(value, complex)))) for value in products])
+    if not (np.all(np.isfinite(tone_dbm)) and np.all(np.isfinite(weakest)) and np.all(np.isfinite(strongest))):
+        raise MeasureError("intercept: a level or amplitude is not a number")
+    if np.any(weakest <= 0) or np.any(strongest <= 0):
+        raise MeasureError("intercept: an output amplitude is zero")
+    if np.ptp(tone_dbm) < 1 or order < 2:
+        raise MeasureError("intercept: the levels must span at least 1 dB, and the order be 2 or more")
+    fundamental_db, product_db = 20 * np.log10(weakest), 20 * np.log10(strongest)
+    product_slope = float(np.polyfit(tone_dbm, product_db, 1)[0])
+    fundamental_slope = float(np.polyfit(tone_dbm, fundamental_db, 1)[0])
+    dbc = product_db - fundamental_db
+    figure = float(np.min(tone_dbm - dbc / (order - 1)))
+    if abs(product_slope - order) > tolerance:
+        figure = None
+    return figure, product_slope, fundamental_slope, [float(value) for value in dbc]

@@ -11,9 +11,9 @@ import time
 import numpy as np
 
 from kobolt import measure, model
-from kobolt.bench import (GAIN_WINDOW, IF_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY, RF_SOURCE, Rig, _print, deck,
-                          gain_transient)
 from kobolt.ngspice import SimulationError
+from kobolt.rig import (GAIN_WINDOW, IF_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY, RF_SOURCE, Rig, deck, environment,
+                        gain_transient, report)
 
 # model runs
 AC_FREQUENCY = RF_FREQUENCY
@@ -271,35 +271,35 @@ def model_bench(setting):
 
     cg_transistors = 20 * math.log10(run["cg"])
     index = {frequency: frequencies.index(frequency) for frequency in NOISE_FREQUENCIES}
-    _print("noise_nv", noise[index[100e3]]["total"] * 1e9)
-    _print("noise_10k_nv", noise[index[10e3]]["total"] * 1e9)
+    report("noise_nv", noise[index[100e3]]["total"] * 1e9)
+    report("noise_10k_nv", noise[index[10e3]]["total"] * 1e9)
     for name in ("frozen", "transconductor", "flicker"):
-        _print(f"noise_{name}_nv", noise[index[100e3]][name] * 1e9)
-    _print("cg_model_db", gain.cg_db)
-    _print("cg_db", cg_transistors)
-    _print("cg_error_db", abs(gain.cg_db - cg_transistors))
-    _print("alpha", at_noise.alpha)
-    _print("beta_ms", abs(at_noise.beta) * 1e3)
-    _print("alpha_memoryless", plain_noise.alpha)
-    _print("beta_memoryless_ms", abs(plain_noise.beta) * 1e3)
-    _print("eta_model", model.duty_cycle(v_t, float(np.mean(bias)), amplitude))
-    _print("harmonics", gain.n)
-    _print("code", run["code"])
-    _print("trimmable", int(run["trimmable"]))
-    _print("lo_gate_v", abs(lo[0]))
-    _print("lo_split_deg", math.degrees(abs(np.angle(lo[1] / lo[0]))))
-    _print("gm3_ms", abs(mixer.gm3) * 1e3)
-    _print("cp_ff", mixer.c_p * 1e15)
-    _print("cc_pf", mixer.c_c * 1e12)
+        report(f"noise_{name}_nv", noise[index[100e3]][name] * 1e9)
+    report("cg_model_db", gain.cg_db)
+    report("cg_db", cg_transistors)
+    report("cg_error_db", abs(gain.cg_db - cg_transistors))
+    report("alpha", at_noise.alpha)
+    report("beta_ms", abs(at_noise.beta) * 1e3)
+    report("alpha_memoryless", plain_noise.alpha)
+    report("beta_memoryless_ms", abs(plain_noise.beta) * 1e3)
+    report("eta_model", model.duty_cycle(v_t, float(np.mean(bias)), amplitude))
+    report("harmonics", gain.n)
+    report("code", run["code"])
+    report("trimmable", int(run["trimmable"]))
+    report("lo_gate_v", abs(lo[0]))
+    report("lo_split_deg", math.degrees(abs(np.angle(lo[1] / lo[0]))))
+    report("gm3_ms", abs(mixer.gm3) * 1e3)
+    report("cp_ff", mixer.c_p * 1e15)
+    report("cc_pf", mixer.c_c * 1e12)
     for name, shift in cases.items():
         if name == "trimmed":
             continue
         other = model.biased(mixer, shift)
         other_gain = model.converged(other, IF_FREQUENCY)
         figures = model.noise_figures(other, other_gain.n, frequencies, frozen[name], gm_density, flicker)
-        _print(f"cg_model_{name}_db", other_gain.cg_db)
-        _print(f"noise_{name}_nv", figures[index[100e3]]["total"] * 1e9)
-        _print(f"noise_10k_{name}_nv", figures[index[10e3]]["total"] * 1e9)
+        report(f"cg_model_{name}_db", other_gain.cg_db)
+        report(f"noise_{name}_nv", figures[index[100e3]]["total"] * 1e9)
+        report(f"noise_10k_{name}_nv", figures[index[10e3]]["total"] * 1e9)
 
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "temp": setting["temp"], "vdd": setting["vdd"],
               "mixer": model.to_record(mixer), "v_t": v_t, "harmonics": gain.n,
@@ -307,3 +307,13 @@ def model_bench(setting):
               "frozen": {name: list(values) for name, values in frozen.items()},
               "gm_density": gm_density, "flicker": list(flicker), "cg_transistors_db": cg_transistors}
     (rig.folder / "model.json").write_text(json.dumps(record, indent=1))
+
+
+def main(argv):
+    if argv:
+        raise SystemExit("usage: python3 -m kobolt.model_bench")
+    model_bench(environment())
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -21,6 +21,10 @@ VG_CEILING = 0.70
 LSB_RANGE = (0.004, 0.020)
 CODES = 32
 
+# The vg port reaches V_G through 20 kohm, so a 200 pF probe settles with a
+# 4 us time constant. Each reading is taken this long after its code is set.
+SETTLE_PER_CODE = 20e-6   # s
+
 
 class ReadingError(ValueError):
     """A reading is missing, garbled or implausible: the test insertion failed."""
@@ -54,8 +58,9 @@ def _reading(value, low, high, what):
 def choose_code(vrep, read_vg, c=C_DESIGN):
     """Step the code up from 0 and return the one whose measured vrep - vg lies nearest the target.
 
-    read_vg(code) returns V_G at that code. Each step must add one LSB to Delta. A reading below
-    VG_FLOOR means the bias amplifier has run out of range, so the die cannot be trimmed there.
+    read_vg(code) returns V_G at that code, read SETTLE_PER_CODE after the code is set.
+    Each step must add one LSB to Delta. A reading below VG_FLOOR means the bias
+    amplifier has run out of range, so the die cannot be trimmed there.
     """
     vrep = _reading(vrep, *VREP_RANGE, "vrep")
     target = target_delta(c)

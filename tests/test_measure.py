@@ -21,6 +21,27 @@ def test_tone_amplitude_and_phase():
     assert np.angle(result) == pytest.approx(0.5, abs=1e-3)
 
 
+def test_tone_keeps_lo_products_off_the_if():
+    # At an LO of 430 MHz the third LO harmonic lies 1.28 GHz from the 10 MHz IF,
+    # which a grid of 64 points per IF period (640 MS/s) folds onto the IF.
+    rng = np.random.default_rng(7)
+    steps = 10e-12 * rng.uniform(0.5, 1.5, 30000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    values = (1e-3 * np.cos(2 * np.pi * 10e6 * time + 0.3)
+              + 20e-3 * np.cos(2 * np.pi * 3 * 430e6 * time)
+              + 5e-3 * np.cos(2 * np.pi * 430e6 * time))
+    result = measure.tone(time, values, 10e6, 100e-9, 200e-9)
+    assert 20 * math.log10(abs(result) / 1e-3) == pytest.approx(0, abs=0.01)
+    assert np.angle(result) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_tone_window_between_time_points():
+    time = np.linspace(0, 200e-9, 7001)
+    values = 2e-3 * np.sin(2 * np.pi * 10e6 * time)
+    result = measure.tone(time, values, 10e6, 50.0123e-9, 150.0123e-9)
+    assert abs(result) == pytest.approx(2e-3, rel=1e-4)
+
+
 def test_tone_rejects_partial_periods():
     time = np.linspace(0, 20e-9, 2001)
     with pytest.raises(measure.MeasureError):

@@ -42,7 +42,7 @@ xreplica vrep    vrep    0       0  sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=
 * Block and loop probe
 * ----------------------------------------------------------------------------
 
-xdut vdd 0 nbias ncas trim4 trim3 trim2 trim1 trim0 vrep vga vg kobolt_vgbias
+xdut vdd 0 nbias ncas trim4 trim3 trim2 trim1 trim0 vrep vga vg vg_port kobolt_vgbias
 
 * The top cell joins vga and vg. The probe breaks the loop there for Tian's
 * two injections and is a short at dc.
