@@ -1,6 +1,21 @@
 # ----------------------------------------------------------------------------
 # model.py      LPTV model of the kobolt mixer core
 # ----------------------------------------------------------------------------
+"""Harmonic transfer model of kobolt's own core.
+
+It holds for kobolt's AC-coupled pair alone, whose switches carry no DC
+current. The switches are tabulated at 0 V drain-source voltage and M3 is a
+fixed transconductance, so a DC tail through the pair, and M3 leaving
+saturation while both switches are off, lie outside it. The OFF-overlap result
+of Generalized Noise Analysis of Active Mixers by Simple Linear Periodic
+Time-Varying Circuit Model (section III), which rests on a DC tail, is
+therefore not reproduced.
+
+Kobolt's low flicker has another cause than the OFF-overlap of that paper. No
+DC current flows in its switches, so a switch's flicker modulates no output
+current directly and reaches the IF only through the ripple that the LO's gate
+charge puts on cs and the IF nodes, which beta measures.
+"""
 
 import dataclasses
 import math
@@ -72,7 +87,9 @@ class Mixer:
     """The small-signal network at one corner and code.
 
     The LO at gate k is bias[k] + Re(lo[k] exp(j w_LO t)). tail is a DC current
-    into cs for test cases; kobolt's pair carries none.
+    into cs for the unit tests of the time-varying conductance path alone. The
+    bench never sets it, because kobolt's pair carries none and the model does
+    not hold with one.
     """
     gm3: complex
     g_d: float
@@ -387,8 +404,16 @@ def converged(mixer, f, tolerance_db=TOLERANCE_DB):
 
 
 def memoryless(mixer):
-    """The same network with C_p = 0."""
-    return dataclasses.replace(mixer, c_p=0.0)
+    """The same network without any capacitance that reaches cs.
+
+    C_p, C_d (which reaches cs through Cc) and every gate and channel
+    capacitance of the switches go to 0. Cc and the IF capacitance stay,
+    because they couple the RF and filter the IF.
+    """
+    bare = tuple(dataclasses.replace(switch, c_source=np.zeros_like(switch.volts),
+                                     c_drain=np.zeros_like(switch.volts), c_channel=np.zeros_like(switch.volts))
+                 for switch in mixer.switches)
+    return dataclasses.replace(mixer, c_p=0.0, c_d=0.0, switches=bare)
 
 
 def biased(mixer, shift):

@@ -62,7 +62,9 @@ def resistive(g1, g2, r_s, r_l, cs, ifp, ifn):
     return np.linalg.solve(matrix, currents[..., None])[..., 0].T
 
 
-def test_memoryless_alpha_and_beta_are_time_averages():
+def test_memoryless_tail_case_matches_time_averages():
+    # The DC tail lies outside kobolt's domain and serves only here, where it
+    # gives the conductance path a beta that can be worked by hand.
     r_s, r_l, tail, bias, amplitude = 1e3, 200.0, 1e-3, 0.45, 0.4
     table = switch(logistic(VOLTS))
     network = model.memoryless(mixer(table, bias, amplitude, c_p=50e-15, r_s=r_s, r_l=r_l, tail=tail))
@@ -96,6 +98,50 @@ def test_memoryless_alpha_and_beta_are_time_averages():
     assert abs(result.beta.imag) < 1e-6 * beta
 
 
+# kobolt's network
+GRID    = np.round(np.arange(-0.45, 1.4501, 0.025), 6)
+GM3_KOB = 20e-3 - 1.9e-3j
+V_G_KOB = 0.379
+
+
+def kobolt_switch():
+    """A switch shaped like kobolt's: threshold near 0.70 V, 14 mS at the LO crest."""
+    conductance = 0.08 * 0.036 * np.logaddexp(0, (GRID - 0.70) / 0.036)
+    gate = 12.5e-15 + 20e-15 / (1 + np.exp(-(GRID - 0.55) / 0.1))
+    channel = 7.5e-15 / (1 + np.exp((GRID - 0.72) / 0.05))
+    return model.Switch(GRID, conductance, gate, gate, channel)
+
+
+def kobolt_network():
+    # g_d and C_IF are set near 0, unlike kobolt's, so that d passes gm3 v
+    # into cs whole and the IF nodes stay resistive. The instantaneous solution
+    # below is exact only then.
+    return model.Mixer(gm3=GM3_KOB, g_d=1e-9, c_d=150e-15, c_c=3e-12, c_p=85e-15, r_s=5e3, r_l=1.5e3, c_if=0.0,
+                       switches=(kobolt_switch(), kobolt_switch()), bias=(V_G_KOB, V_G_KOB), lo=(-0.5j, 0.5j))
+
+
+def test_memoryless_kobolt_network_matches_time_averages():
+    # Guards memoryless(): leaving in C_p, C_d or any one switch capacitance
+    # moves alpha by 1 to 60 % or gives beta.
+    network = kobolt_network()
+    full = model.transfer(network, 100e3, 32)
+    plain = model.transfer(model.memoryless(network), 100e3, 32)
+
+    phase = 2 * np.pi * np.arange(4000) / 4000
+    table = kobolt_switch()
+    g1 = np.interp(V_G_KOB + np.real(-0.5j * np.exp(1j * phase)), GRID, table.conductance)
+    g2 = np.interp(V_G_KOB + np.real(0.5j * np.exp(1j * phase)), GRID, table.conductance)
+    _, ifp, ifn = resistive(g1, g2, 5e3, 1.5e3, -1.0, 0.0, 0.0)
+    alpha = np.mean(((ifp - ifn) / 1.5e3) ** 2)
+
+    # With no DC current and no charge v_DS stays at 0, so the time average
+    # of g' v_DS, beta, is 0.
+    assert plain.alpha == pytest.approx(alpha, rel=1e-3)
+    assert abs(plain.beta) < 1e-12
+    assert abs(full.beta) > 1e-6
+    assert full.alpha < 0.5 * alpha
+
+
 # ----------------------------------------------------------------------------
 # conversion gain of hard switching
 # ----------------------------------------------------------------------------
@@ -119,6 +165,96 @@ def test_gain_of_hard_switching_at_eta_030():
 def test_gain_ratio_of_eta_040_to_020():
     expected = math.sin(math.pi * 0.40) / math.sin(math.pi * 0.20)
     assert hard_gain(0.40) / hard_gain(0.20) == pytest.approx(expected, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# sidebands and gate charge
+# ----------------------------------------------------------------------------
+
+# Both switches follow g = G (1/2 + (V - V_T)/W) with anti-phase gates, so
+# g1 + g2 = G at every instant and g1 - g2 = (2 G A / W) cos(w_LO t). cs then
+# sees a fixed admittance, and with RL near 0 every answer is a sum of LTI terms.
+G_SUM  = 5e-3
+A_LIN  = 0.25
+W_LIN  = 4 * A_LIN
+K_LIN  = G_SUM * A_LIN / W_LIN       # harmonics +1 and -1 of g1 - g2
+C_GS   = 50e-15
+C_GD   = 20e-15
+C_CS   = 1e-12
+RS_LIN = 5e3
+RL_LIN = 1e-3
+N_LIN  = 8
+
+
+def linear_network():
+    conductance = ramp(W_LIN, on=G_SUM, centre=0.5)
+    zero = np.zeros_like(VOLTS)
+    first = model.Switch(VOLTS, conductance, zero + C_GS, zero + C_GD, zero)
+    second = model.Switch(VOLTS, conductance, zero, zero, zero)
+    return model.Mixer(gm3=GM3, g_d=1e-9, c_d=0.0, c_c=1e-6, c_p=C_CS, r_s=RS_LIN, r_l=RL_LIN, c_if=0.0,
+                       switches=(first, second), bias=(V_T, V_T), lo=(A_LIN, -A_LIN))
+
+
+def y_cs(f):
+    return 1 / RS_LIN + G_SUM + 2j * math.pi * f * (C_CS + C_GS)
+
+
+def linear_answers(f):
+    """Gain, alpha, m1 and m2 of linear_network() at f."""
+    cg = RL_LIN * K_LIN * GM3 / abs(y_cs(f + F_LO))
+    alpha = K_LIN ** 2 * (1 / abs(y_cs(f + F_LO)) ** 2 + 1 / abs(y_cs(f - F_LO)) ** 2)
+
+    # LO ripple that the gate charge of switch 1 puts on cs, times g' = G / W
+    ripple = {m: 2j * math.pi * m * F_LO * C_GS * A_LIN / 2 / y_cs(m * F_LO) for m in (1, -1)}
+    swing = {m: G_SUM / W_LIN * ripple[m] for m in (1, -1)}
+    m2 = K_LIN * sum(-swing[m] / y_cs(f + m * F_LO) for m in (1, -1))
+    m1 = m2 + 2j * math.pi * f * C_GD
+    return cg, alpha, m1, m2
+
+
+def test_gain_is_read_at_upper_sideband():
+    # Guards the harmonic index of the gain. At a 200 MHz IF the lower
+    # sideband reads 2.1 dB above the upper one here.
+    f = 200e6
+    result = model.transfer(linear_network(), f, N_LIN)
+    cg, alpha, _, _ = linear_answers(f)
+    lower = RL_LIN * K_LIN * GM3 / abs(y_cs(f - F_LO))
+    assert result.cg == pytest.approx(cg, rel=1e-4, abs=0)
+    assert abs(result.p[N_LIN + 1]) * RL_LIN == pytest.approx(cg, rel=1e-4, abs=0)
+    assert abs(result.p[N_LIN - 1]) * RL_LIN == pytest.approx(lower, rel=1e-4, abs=0)
+    assert result.alpha == pytest.approx(alpha, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("f", [10e6, 200e6])
+def test_gate_charge_ripple_on_cs(f):
+    # Guards the LO ripple of the gate charge (periodic_state) and the g' path:
+    # a wrong sign or factor, or Q_gs and Q_gd swapped, moves m2 by 60 % or more.
+    result = model.transfer(linear_network(), f, N_LIN)
+    _, _, m1, m2 = linear_answers(f)
+    assert result.m1 == pytest.approx(m1, rel=1e-4, abs=0)
+    assert result.m2 == pytest.approx(m2, rel=1e-4, abs=0)
+
+
+def test_gate_charge_of_a_conducting_switch():
+    # Guards the gate capacitances of a driven gate: a wrong sign, a factor of
+    # 2, or C_gs and C_gd swapped between cs and the IF node moves m1 by 4 % or
+    # more. Switch 1 conducts 2 mS at every gate voltage and switch 2 is off,
+    # so the network is LTI.
+    f, g_on, c_gs, c_gd, c_p, r_l, c_if = 50e6, 2e-3, 40e-15, 15e-15, 0.2e-12, 1e3, 0.5e-12
+    zero = np.zeros_like(VOLTS)
+    on = model.Switch(VOLTS, zero + g_on, zero + c_gs, zero + c_gd, zero)
+    off = model.Switch(VOLTS, zero, zero, zero, zero)
+    network = model.Mixer(gm3=GM3, g_d=1e-9, c_d=0.0, c_c=1e-6, c_p=c_p, r_s=RS_LIN, r_l=r_l, c_if=c_if,
+                          switches=(on, off), bias=(V_T, V_T), lo=(0.3, -0.3))
+    result = model.transfer(network, f, N_LIN)
+
+    s = 2j * math.pi * f
+    y_s = 1 / RS_LIN + s * (c_p + c_gs)
+    y_load = 1 / r_l + s * c_if
+    y_p = y_load + s * c_gd
+    v_p = ((y_s + g_on) * s * c_gd + g_on * s * c_gs) / ((y_s + g_on) * (g_on + y_p) - g_on ** 2)
+    assert result.m1 == pytest.approx(y_load * v_p, rel=1e-4, abs=0)
+    assert result.m2 == 0
 
 
 # ----------------------------------------------------------------------------
@@ -245,7 +381,7 @@ def test_record_round_trip_and_garbled_record():
     original = mixer(switch(ramp(0.050)), 0.3, 0.5, c_p=50e-15, tail=1e-4)
     record = model.to_record(original)
     again = model.from_record(record)
-    assert model.transfer(again, F_IF, 8).cg == pytest.approx(model.transfer(original, F_IF, 8).cg, rel=1e-12)
+    assert model.transfer(again, F_IF, 8).cg == pytest.approx(model.transfer(original, F_IF, 8).cg, rel=1e-12, abs=0)
     assert again.tail == original.tail
 
     missing = dict(record)
@@ -284,15 +420,72 @@ def test_output_noise_refuses_bad_density(frozen, gm_density, switch_density):
         model.output_noise(result, frozen, gm_density, switch_density)
 
 
+def test_gate_charge_ripple_on_if_node():
+    # Guards the LO ripple that the gate charge puts on the IF node: a wrong
+    # sign or factor of Q_gd in periodic_state moves m1 by two thirds or more. cs is
+    # held by a 1 mohm Rs, and switch 1 conducts k (V - V_T + 0.5)^2 with k so
+    # small that its own loading of ifp stays below 1e-4.
+    f, k, c_gd, r_l, c_if, amplitude = 1e3, 1e-7, 20e-15, 1e3, 1e-12, 0.25
+    zero = np.zeros_like(VOLTS)
+    rising = model.Switch(VOLTS, k * np.clip(VOLTS - V_T + 0.5, 0, None) ** 2, zero, zero + c_gd, zero)
+    off = model.Switch(VOLTS, zero, zero, zero, zero)
+    network = model.Mixer(gm3=GM3, g_d=1e-9, c_d=0.0, c_c=1e-6, c_p=0.0, r_s=1e-3, r_l=r_l, c_if=c_if,
+                          switches=(rising, off), bias=(V_T, V_T), lo=(amplitude, -amplitude))
+    result = model.transfer(network, f, N_LIN)
+
+    def y_if(frequency):
+        return 1 / r_l + 2j * math.pi * frequency * (c_if + c_gd)
+
+    # g' = 2 k (V - V_T + 0.5) holds k A at harmonics +1 and -1, and v_DS = -v(ifp)
+    ripple = {m: 2j * math.pi * m * F_LO * c_gd * amplitude / 2 / y_if(m * F_LO) for m in (1, -1)}
+    swing = -k * amplitude * (ripple[1] + ripple[-1])
+    s = 2j * math.pi * f
+    assert result.m1 == pytest.approx((1 / r_l + s * c_if) * (swing + s * c_gd) / y_if(f), rel=1e-3, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# noise sums
+# ----------------------------------------------------------------------------
+
+def test_output_noise_hand_sum():
+    # Guards output_noise: a factor of 2 in any one term, the two switch
+    # densities swapped, |load| taken as its real part, or a term left out of
+    # the total fails.
+    p = np.array([0, 3e-3, 0, 4e-3, 0])                  # alpha = 0.25 at gm3 = 10 mS
+    result = model.Transfer(f=1e5, n=2, p=p, m1=3e-6, m2=1e-6j, cg=10.0, gm3=GM3, load=0.6e-3 + 0.8e-3j)
+    parts = model.output_noise(result, 3e-17, 1e-18, (1e-12, 2e-12))
+
+    # |Z|^2 = 1e6, |gm3|^2 = 1e-4
+    assert parts["frozen"] == pytest.approx(3e-17, rel=1e-9, abs=0)
+    assert parts["transconductor"] == pytest.approx(1e6 * 1e-4 * 0.25 * 1e-18, rel=1e-9, abs=0)
+    assert parts["flicker"] == pytest.approx(1e6 * (9e-12 * 1e-12 + 1e-12 * 2e-12), rel=1e-9, abs=0)
+    assert parts["total"] == pytest.approx(6.6e-17, rel=1e-9, abs=0)
+
+
+def test_noise_figures_hand_sum():
+    # Guards noise_figures and the transfer behind it: a factor of 2 in the
+    # gain, alpha, beta or any one density, or one frequency's densities used
+    # at the other, fails.
+    frequencies, frozen, flicker, gm_density = (10e6, 200e6), (5e-30, 3e-30), (5e-14, 5e-15), 1e-18
+    figures = model.noise_figures(linear_network(), N_LIN, frequencies, frozen, gm_density, flicker)
+    for k, f in enumerate(frequencies):
+        cg, alpha, m1, m2 = linear_answers(f)
+        parts = {"frozen": frozen[k], "transconductor": RL_LIN ** 2 * GM3 ** 2 * alpha * gm_density,
+                 "flicker": RL_LIN ** 2 * (abs(m1) ** 2 + abs(m2) ** 2) * flicker[k]}
+        parts["total"] = sum(parts.values())
+        for name, value in parts.items():
+            assert figures[k][name] == pytest.approx(math.sqrt(value / (2 * cg ** 2)), rel=1e-4, abs=0)
+
+
 # ----------------------------------------------------------------------------
 # input-referred noise
 # ----------------------------------------------------------------------------
 
 def test_input_noise_known_answer():
-    assert model.input_noise(2 * (10 * 1e-9) ** 2, 10.0) == pytest.approx(1e-9, rel=1e-12)
+    assert model.input_noise(2 * (10 * 1e-9) ** 2, 10.0) == pytest.approx(1e-9, rel=1e-12, abs=0)
 
 
 def test_input_noise_scales_with_gain_and_density():
     s_out = 2 * (10 * 1e-9) ** 2
-    assert model.input_noise(s_out, 20.0) == pytest.approx(0.5e-9, rel=1e-12)
-    assert model.input_noise(4 * s_out, 10.0) == pytest.approx(2e-9, rel=1e-12)
+    assert model.input_noise(s_out, 20.0) == pytest.approx(0.5e-9, rel=1e-12, abs=0)
+    assert model.input_noise(4 * s_out, 10.0) == pytest.approx(2e-9, rel=1e-12, abs=0)
