@@ -42,14 +42,14 @@ xcin   g3    rf    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                  $ 2
 xrgb   nbias g3    vss sky130_fd_pr__res_high_po w=0.35 l=19.1                $ 20 kohm
 
 * common source and cascode
-xm3    x3    g3    vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=64 ad=23.2  as=23.925 pd=178.56 ps=184.14 $ 64 mirror units for 1.6 mA
-xm3c   d     ncas  x3  vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=64 ad=23.2  as=23.925 pd=178.56 ps=184.14 $ one cascode unit per M3 finger
+xm3    x3    g3    vss vss sky130_fd_pr__nfet_01v8 w=80  l=0.15 nf=32 ad=11.6  as=11.9625 pd=89.28  ps=92.07  $ 32 mirror units, 0.8 mA: lower gm3, so cs swings less at the same gain
+xm3c   d     ncas  x3  vss sky130_fd_pr__nfet_01v8 w=80  l=0.15 nf=32 ad=11.6  as=11.9625 pd=89.28  ps=92.07  $ one cascode unit per M3 finger
 
 * ============================================================================
 * PMOS load
 * ============================================================================
 
-xm4    d     g4    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=0.5  nf=12 ad=8.7   as=10.15  pd=63.48  ps=74.06  $ low threshold for headroom, narrow for |Z_d|
+xm4    d     g4    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30  l=0.5  nf=6  ad=4.35  as=5.075  pd=31.74  ps=37.03  $ low threshold for headroom, M3's density at half the current
 xrf    d     f4    vss sky130_fd_pr__res_high_po w=0.35 l=39.2                $ 40 kohm
 xcf    g4    vdd   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6                  $ 4 pF: loop pole near 1 MHz
 

@@ -22,6 +22,7 @@ METER_LOAD = 200e-12      # tester's probe and meter on each of vg and vrep
 # schematic probes
 COUPLING = "@c.xdut.xgm.xcc.c1[i]"
 M3 = "@m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8"
+MIRROR_RATIO = 16        # M3 fingers over the two reference units
 
 
 # ----------------------------------------------------------------------------
@@ -109,7 +110,7 @@ def gain_bench(setting):
         gm3, id3 = probes
         coupling = measure.tone(time, data[COUPLING], RF_FREQUENCY, start, stop)
         report("k", abs(coupling) / (gm3 * abs(gate)))
-        report("m3_ratio", id3 / (32 * IBIAS))
+        report("m3_ratio", id3 / (MIRROR_RATIO * IBIAS))
         report("gm3_ms", gm3 * 1e3)
 
 

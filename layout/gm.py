@@ -10,10 +10,11 @@ from primitives import box, cap_mim_m3_1, mos_row, poly_contact, port_label, res
 def gm_stack(cell, x, y, strips, gates):
     """M3/M3c row with the mirror reference inside the same diffusion.
 
-    strips holds one kind per strip: s (vss), x (x3), d, r (xr), i (ibias);
-    gates one net per gate: 3 (g3), c (ncas), b (ibias). Cascode gates join
-    in pairs across each d or i strip below the row, common-source gates in
-    pairs across each source strip above it.
+    strips holds one kind per strip: s (vss), z (vss, dummy tie), x (x3), d,
+    r (xr), i (ibias); gates one net per gate: 3 (g3), c (ncas), b (ibias),
+    v (vss dummy). Cascode gates join in pairs across each d or i strip below
+    the row, common-source gates in pairs across each source strip above it,
+    and dummy gates in pairs across each z strip above it.
     """
     # The shared x3 diffusion carries the current from finger to finger, so
     # its strips get one contact each, only to tie the node together. Each d
@@ -38,9 +39,18 @@ def gm_stack(cell, x, y, strips, gates):
                 box(cell, "poly", poly[g].left, y - 0.485, poly[g].right, y)
         if kind in "xrd":
             via1(cell, db.DPoint(xc, y + height[kind]))
-        if kind != "s":
+        if kind not in "sz":
             continue
         box(cell, "met1", strip.left, y - 1.0, strip.right, strip.top)
+
+        # A dummy tie sits above the row, because below it the pad would
+        # crowd the vss columns on either side, which run down to the tap.
+        if kind == "z":
+            pad = poly_contact(cell, xc - 0.295, xc + 0.295, y + w + 0.32, [xc])
+            box(cell, "met1", strip.left, strip.top, strip.right, pad.bottom)
+            for g in neighbours:
+                box(cell, "poly", poly[g].left, y + w, poly[g].right, y + w + 0.485)
+            continue
         if all(gates[g] == "3" for g in neighbours):
             g3_pads.append(poly_contact(cell, xc - 0.295, xc + 0.295, y + w + 0.32, [xc]))
             for g in neighbours:
@@ -52,6 +62,8 @@ def gm_stack(cell, x, y, strips, gates):
         for g in neighbours:
             gate = poly[g]
             gate_x = gate.center().x
+            if gates[g] == "v":
+                continue
             if gates[g] == "3":
                 g3_pads.append(poly_contact(cell, gate.left - 0.06, gate.right + 0.06, y + w + 0.32, [gate_x]))
                 box(cell, "poly", gate.left, y + w, gate.right, y + w + 0.2)
@@ -78,12 +90,17 @@ def draw_gm(layout):
     # ------------------------------------------------------------------------
 
     # The reference is one period of the M3/M3c pattern in the middle of the
-    # same diffusion, so it copies 1:32 from the same 2.5 um units, with the
+    # same diffusion, so it copies 1:16 from the same 2.5 um units, with the
     # same diffusion around it and on the centroid of M3.
-    half_strips = "sxdx" * 16
-    half_gates = "3cc3" * 16
-    strips = half_strips + "srir" + half_strips + "s"
-    gates = half_gates + "bccb" + half_gates
+    #
+    # Four dummy gates at each end keep every M3 finger at least 2 um from
+    # the diffusion edge. Without them the kit's stress model (sa, sb) puts
+    # the copy about 3% low at 32 fingers, and under 1% with them. No
+    # extraction writes sa and sb, so no simulation shows either.
+    half_strips = "sxdx" * 8
+    half_gates = "3cc3" * 8
+    strips = "szsz" + half_strips + "srir" + half_strips + "szszs"
+    gates = "vvvv" + half_gates + "bccb" + half_gates + "vvvv"
     gm = gm_stack(cell, 14.3, 0, strips, gates)
     row_end = gm["strips"][-1].right
 
@@ -114,53 +131,56 @@ def draw_gm(layout):
     pmos_tap = tap(cell, 2.2, -1.55, 6.09, -1.1, "n")
     box(cell, "nwell", 2.02, -1.73, 6.27, 4.18)
 
-    # M4 load
-    m4 = mos_row(cell, 76.0, 0, 5.0, 0.5, 12, "p", lvt=True)
+    # M4 load, right against the strip to keep d short
+    m4_left = row_end + 1.0
+    m4 = mos_row(cell, m4_left, 0, 5.0, 0.5, 6, "p", lvt=True)
+    m4_right = m4_left + 7 * 0.29 + 6 * 0.5
     m4_bar = poly_contact(cell, m4["gates"][0].left, m4["gates"][-1].right, -0.32,
                           [gate.center().x for gate in m4["gates"]])
     for gate in m4["gates"]:
         box(cell, "poly", gate.left, -0.2, gate.right, 0)
-    m4_tap = tap(cell, 76.0, 5.5, 85.77, 5.95, "n")
-    box(cell, "nwell", 75.82, -0.18, 85.95, 6.13)
+    m4_tap = tap(cell, m4_left, 5.5, m4_right, 5.95, "n")
+    box(cell, "nwell", m4_left - 0.18, -0.18, m4_right + 0.18, 6.13)
 
     # ------------------------------------------------------------------------
     # resistors
     # ------------------------------------------------------------------------
 
     rb = res_high_po(cell, 12.68, 8.7, 0.35, 21.1)
-    rgb_pad = gm["g3_pads"][1]
+    rgb_pad = gm["g3_pads"][0]
     rgb = res_high_po(cell, rgb_pad.center().x - 0.175, 8.7, 0.35, 19.1)
     rn = res_high_po(cell, rgb_pad.center().x + 2.3, 8.7, 0.35, 9.1)
-    # Rf sits over a d strip, so its strap drops straight onto the drain.
-    d_strips = [strip for strip, kind in zip(gm["strips"], strips) if kind == "d"]
-    rf_strip = [strip for strip in d_strips if strip.center().x < 55.6][-1]
-    rf = res_high_po(cell, rf_strip.center().x - 0.175, 8.7, 0.35, 39.2)
-    rs = res_high_po(cell, 57.5, 8.7, 1.41, 20.5)
+    rf = res_high_po(cell, 56.0, 5.0, 0.35, 39.2)
+    rs = res_high_po(cell, 60.5, 8.7, 1.41, 20.5)
 
     # ------------------------------------------------------------------------
     # capacitors
     # ------------------------------------------------------------------------
 
     cin_strip, cin_plate, _ = cap_mim_m3_1(cell, 21.8, 7.5, 31.5, 31.5)
-    cc_strip, cc_plate, _ = cap_mim_m3_1(cell, 66.2, 7.5, 38.6, 38.6)
-    cnb_strip, cnb_plate, _ = cap_mim_m3_1(cell, 1.5, -27.2, 22.2, 22.2)
-    cnc_strip, cnc_plate, _ = cap_mim_m3_1(cell, 26.1, -36.5, 31.5, 31.5)
-    cf_strip, cf_plate, _ = cap_mim_m3_1(cell, 60.0, -49.6, 44.6, 44.6)
+    cc_strip, cc_plate, _ = cap_mim_m3_1(cell, 63.6, 7.5, 38.6, 38.6)
+    cnb_strip, cnb_plate, _ = cap_mim_m3_1(cell, 0.5, -27.2, 22.2, 22.2)
+    cnc_strip, cnc_plate, _ = cap_mim_m3_1(cell, 24.4, -36.5, 31.5, 31.5)
+    cf_strip, cf_plate, _ = cap_mim_m3_1(cell, 57.6, -49.6, 44.6, 44.6)
 
     # ------------------------------------------------------------------------
     # d: M3c drains, M4 drains, Rf, Cc top plate
     # ------------------------------------------------------------------------
 
+    # One met4 run joins the M4 drains, Rf and the strip of Cc. It passes
+    # 2 um below the Cc bottom plate, where it adds no coupling to cs.
     for strip in m4["strips"][1::2]:
         xc = strip.center().x
         box(cell, "met1", xc - 0.13, 1.19, xc + 0.13, 1.51)
         via1(cell, db.DPoint(xc, 1.35))
-    box(cell, "met2", gm["drain"].right - 0.1, 1.1, m4["strips"][-2].right + 0.1, 1.6)
-    via_stack(cell, 74.6, 1.05, 75.2, 1.65, "met2", "met4")
-    box(cell, "met4", 74.6, 1.05, 75.2, 7.0)
-    box(cell, "met4", 74.6, 6.4, cc_strip.right, 7.0)
-    box(cell, "met4", cc_strip.left, 6.4, cc_strip.right, cc_strip.bottom + 0.5)
-    box(cell, "met1", rf_strip.left, rf_strip.top, rf_strip.right, rf[0].bottom + 0.1)
+    last_drain = m4["strips"][-2].center().x
+    box(cell, "met2", gm["drain"].right - 0.1, 1.1, last_drain + 0.3, 1.6)
+    via_stack(cell, last_drain - 0.3, 1.05, last_drain + 0.3, 1.65, "met2", "met4")
+    box(cell, "met4", last_drain - 0.3, 1.05, last_drain + 0.3, 5.1)
+    d_run = box(cell, "met4", last_drain - 0.3, 4.5, cc_strip.right, 5.1)
+    box(cell, "met4", cc_strip.left, 4.5, cc_strip.right, cc_strip.bottom + 0.5)
+    rf_x = rf[0].center().x
+    via_stack(cell, rf_x - 0.3, d_run.bottom, rf_x + 0.3, d_run.top, "met1", "met4")
 
     # ------------------------------------------------------------------------
     # cs: Cc bottom plate, Rs
@@ -175,15 +195,15 @@ def draw_gm(layout):
 
     for strip in mks["strips"][1:]:
         box(cell, "met1", strip.left, -1.0, strip.right, strip.top)
-    via_stack(cell, rs[0].left, rs[0].bottom, rs[0].right, rs[0].top, "met1", "met3")
-    box(cell, "met3", 57.9, -1.6, 58.5, rs[0].top)
-    via_stack(cell, 57.8, -1.65, 58.6, -1.0, "met1", "met3")
-
     via_stack(cell, 7.0, -1.65, 7.8, -1.0, "met1", "met3")
     box(cell, "met3", 7.0, -3.5, 7.8, 31.6)
     via_stack(cell, 7.0, 30.9, 7.8, 31.6, "met1", "met3")
     box(cell, "met1", 7.0, 30.9, rb[1].right, 31.3)
-    box(cell, "met3", cnb_plate.left, -3.5, cnc_plate.right, -3.0)
+
+    rs_x = rs[0].center().x
+    via_stack(cell, rs[0].left, rs[0].bottom, rs[0].right, rs[0].top, "met1", "met3")
+    box(cell, "met3", rs_x - 0.3, -3.5, rs_x + 0.3, rs[0].top)
+    box(cell, "met3", cnb_plate.left, -3.5, rs_x + 0.3, -3.0)
     for plate in (cnb_plate, cnc_plate):
         xc = plate.center().x
         box(cell, "met3", xc - 0.5, plate.top - 0.1, xc + 0.5, -3.0)
@@ -196,22 +216,25 @@ def draw_gm(layout):
     box(cell, "met1", source.left, pmos_tap.bottom, source.right, source.top)
     for strip in m4["strips"][0::2]:
         box(cell, "met1", strip.left, strip.bottom, strip.right, m4_tap.top)
-    box(cell, "met2", 2.2, -2.6, 90.6, -2.0)
+    cf_feed = rs_x + 2.3
+    box(cell, "met2", 2.2, -2.6, cf_feed + 0.6, -2.0)
     box(cell, "met1", 2.2, -2.6, 2.8, pmos_tap.top)
     via_stack(cell, 2.2, -2.6, 2.8, -2.0, "met1", "met2")
-    box(cell, "met1", m4_tap.left, m4_tap.bottom, 86.7, m4_tap.top)
-    via_stack(cell, 86.1, m4_tap.bottom, 86.7, m4_tap.top, "met1", "met2")
-    box(cell, "met2", 86.1, -2.6, 86.7, m4_tap.top)
-    via_stack(cell, 90.0, -2.6, 90.6, -2.0, "met2", "met3")
-    box(cell, "met3", 90.0, cf_plate.top - 0.1, 90.6, -2.0)
+    m4_feed = m4_right + 0.33
+    box(cell, "met1", m4_tap.left, m4_tap.bottom, m4_feed + 0.6, m4_tap.top)
+    via_stack(cell, m4_feed, m4_tap.bottom, m4_feed + 0.6, m4_tap.top, "met1", "met2")
+    box(cell, "met2", m4_feed, -2.6, m4_feed + 0.6, m4_tap.top)
+    via_stack(cell, cf_feed, -2.6, cf_feed + 0.6, -2.0, "met2", "met3")
+    box(cell, "met3", cf_feed, cf_plate.top - 0.1, cf_feed + 0.6, -2.0)
 
     # ------------------------------------------------------------------------
     # g4: M4 gates, Cf top plate
     # ------------------------------------------------------------------------
 
-    box(cell, "met1", 80.6, -1.1, 81.2, m4_bar.top)
-    via_stack(cell, 80.6, -1.1, 81.2, -0.5, "met1", "met4")
-    box(cell, "met4", 80.6, -1.1, cf_strip.right, -0.5)
+    g4_x = m4_bar.center().x
+    box(cell, "met1", g4_x - 0.3, -1.1, g4_x + 0.3, m4_bar.top)
+    via_stack(cell, g4_x - 0.3, -1.1, g4_x + 0.3, -0.5, "met1", "met4")
+    box(cell, "met4", g4_x - 0.3, -1.1, cf_strip.right, -0.5)
     box(cell, "met4", cf_strip.left, cf_strip.top - 0.5, cf_strip.right, -0.5)
 
     # ------------------------------------------------------------------------
@@ -226,8 +249,8 @@ def draw_gm(layout):
     strip = mca["strips"][0]
     box(cell, "met1", strip.left, strip.top, strip.right, mca_pad.top)
     box(cell, "met1", strip.left, mca_pad.bottom, mca_pad.right, mca_pad.top)
-    via_stack(cell, 39.7, -0.72, 40.3, -0.12, "met2", "met4")
-    box(cell, "met4", 39.7, -0.72, cnc_strip.right, -0.12)
+    cnc_x = cnc_strip.center().x
+    via_stack(cell, cnc_x - 0.3, -0.72, cnc_x + 0.3, -0.12, "met2", "met4")
     box(cell, "met4", cnc_strip.left, cnc_strip.top - 0.5, cnc_strip.right, -0.12)
 
     # ------------------------------------------------------------------------

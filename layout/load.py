@@ -7,10 +7,10 @@ import klayout.db as db
 from primitives import box, cap_mim_m3_1, mirror_x, port_label, res_high_po, tap, via_stack
 
 LOAD_RES_WIDTH  = 1.41
-LOAD_RES_LENGTH = 5.3
-LOAD_CAP_SIDE   = 23.3
+LOAD_RES_LENGTH = 16.0
+LOAD_CAP_SIDE   = 13.5
 LOAD_CAP_GAP    = 0.9         # capm edge from the centre line
-LOAD_CAP_Y      = 14.0
+LOAD_CAP_Y      = 21.8
 LOAD_TAB        = (-1.9, -0.7)
 LOAD_RAIL       = (-3.0, -1.8)
 

@@ -1,6 +1,6 @@
 kobolt_gm impedance at d and mirror ratio
 * ----------------------------------------------------------------------------
-* kobolt_gm_zd.sp      |Z_d| at 1 GHz and the 1:32 bias copy
+* kobolt_gm_zd.sp      |Z_d| at 1 GHz and the 1:16 bias copy
 * ----------------------------------------------------------------------------
 
 .param vdd=1.8
@@ -61,7 +61,7 @@ op
 let i_legs       = -i(vsupply)
 let i_supply     = {$normal_run}.i_supply
 let i_m3_ma      = 1000*(i_supply - i_legs)
-let mirror_ratio = (i_supply - i_legs)/(32*50e-6)
+let mirror_ratio = (i_supply - i_legs)/(16*50e-6)
 print i_m3_ma mirror_ratio
 alter rhold 1e12
 
