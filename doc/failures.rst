@@ -224,3 +224,135 @@ N = 256 0.015 dB. The limit test therefore gives N itself, and converged()
 doubles N rather than adding a few harmonics at a time, so that the step it
 compares is not much smaller than the error. On the extracted core C_p and the
 gate capacitances smooth cs, and N = 16 to 32 settles within 0.01 dB.
+
+25. Replica with other diffusion lengths than the switches
+==========================================================
+
+The first drawn pair placed each replica finger alone on its diffusion, with
+0.30 um on either side of the gate, while each switch finger shares its cs
+column with a neighbour and has 0.30 um on its outer side and 0.85 um on its
+inner side. The kit's nfet_01v8 shifts the threshold with these lengths (sa
+and sb, with saref = sbref = 3 um), but only where an instance gives them,
+and neither the schematic nor Magic's extraction writes them. One 6 um finger
+at 2.5 uA needs 611.3 mV of V_GS alone and 597.2 mV as one of a pair. The
+trim cannot remove that offset, because the tester reads the replica and the
+switches differ from it, and no sign-off run could see it.
+
+The replica is now drawn in two-finger islands (vss R vrep R vss) from the
+same island function, with the switches' end and gap lengths and poly pitch
+and a dummy poly at each break. Every finger of M1, M2 and MR therefore has
+0.30 and 0.85 um on its two sides. The eight fingers of each device keep their
+centroid at the row's centre, and the row turned through 180 degrees still
+swaps M1 with M2. A unit test reads the row from the layout script and fails
+where any finger of M1, M2 or MR has other lengths. It failed on the former
+row. The row has four islands fewer, so the pair shrank from 26.10 x 8.62 um
+to 23.90 x 8.62 um.
+
+The trim bench was run at ss and ff on the extracted pair before and after
+the redraw (`signoff sim signoff/kobolt.toml trim --corner ss` and
+`--corner ff`, design runs on commit 4f58b0d and on the same files with the
+redrawn pair). Each point was then run again by the bench command on a copy
+of the extracted netlist with sa and sb written into every finger from the
+drawn geometry. The results at -40 C and 1.62 V, and the range over -40, 27
+and 85 C at 1.62 and 1.98 V, are listed below. The code was 17 at ss and 12
+at ff in every run.
+
+========  ======  =========  ===============  ===============  ================
+corner    pair    netlist    eta, -40 C       eta, 6 points    V_T - V_rep,
+                             1.62 V                            -40 C 1.62 V
+========  ======  =========  ===============  ===============  ================
+ss        before  extracted  0.3117           0.3105..0.3122   88.2 mV
+ss        before  sa, sb     0.3195           0.3172..0.3195   77.9 mV
+ss        after   extracted  0.3120           0.3108..0.3121   87.9 mV
+ss        after   sa, sb     0.3115           0.3103..0.3120   88.6 mV
+ff        before  extracted  0.2818           0.2810..0.2960   122.6 mV
+ff        before  sa, sb     0.2888           0.2878..0.3015   114.0 mV
+ff        after   extracted  0.2818           0.2810..0.2960   122.8 mV
+ff        after   sa, sb     0.2812           0.2803..0.2953   123.4 mV
+========  ======  =========  ===============  ===============  ================
+
+With sa and sb written in, the former pair trimmed 0.0052 to 0.0078 higher
+than its extraction showed. The redrawn pair reads within 0.0009 of its own
+extraction at every point, and its extraction moved by at most 0.0003 against
+the former one. The centring of the slow and fast corners about 0.30 did not
+move, so the tester constant c stays at -98 mV. Five mismatch samples at -40 C
+and 1.62 V (`--samples 5`, same runs) trimmed to 0.3135 to 0.3165 (ss) and
+0.2855 to 0.2888 (ff) before, and to 0.3115 to 0.3165 and 0.2830 to 0.2890
+after, with codes 13 to 20 and 8 to 14 in both. At tt the redrawn pair trims
+to code 14 and 0.2995 to 0.3050 as extracted, 0.2989 to 0.3045 with sa and sb.
+
+26. Tester's probe inside the bias loop
+=======================================
+
+vg was the bias amplifier's output node, brought straight out for the tester,
+which reads it at every code through a probe and a meter of about 200 pF. With
+200 pF on vg and on vrep the bias loop, broken at the trimmed code 14 at tt,
+27 C and 1.8 V, had 28.0 deg of phase margin against 77.6 deg with the ports
+open (design run of the stability bench on the extracted core, commit 4f58b0d
+with the capacitors added to the deck). A series resistor at the amplifier
+output would have carried the 5 uA string current and dropped 100 mV, and with
+the 5 pF decoupling put a pole beside the 1.2 MHz crossover. The port is now a
+branch of its own inside kobolt_vgbias, a 20 kohm res_high_po from the V_G node
+to the vg pin, which carries only the meter's current. The same run then gives
+80.5 deg with the meter on both ports and 77.6 deg without it. vrep is left
+direct, because the replica node is the amplifier's reference input and no
+loop gain passes through it. The stability bench now breaks the loop in both
+cases at every corner, and its figure is the worse.
+
+27. Outer M3 fingers weakened by diffusion stress
+=================================================
+
+With M3 halved to 32 fingers, the row first ran from the diffusion edge
+straight into M3. An ngspice check on a netlist of the row that gives every
+finger its own sa and sb (tt, 27 C) put the copy I(M3)/(16 ibias) 2.9% low, and
+1.7% low for the former 64 fingers, because the outer fingers sit within 3 um
+of the edge while the reference sits in the middle. No extraction writes sa and
+sb, so the rows never showed it. Four dummy gates on vss now close each end of
+the row, which brings the loss to 0.8% in the same check.
+
+28. MIM spacing in a tighter floorplan
+======================================
+
+Closing the gaps between the lower MIMs of kobolt_gm to 1.0 um, and bringing
+the head of Rs and the head of each RL near a MIM, failed DRC on capm.2b (met3
+bottom plates at least 1.2 um apart) and capm.11 (capm at least 1.34 um from
+unrelated met3, which includes the met3 of a via stack on a resistor head).
+The gaps were set to 1.7 um, Rs moved to 1.9 um from Cc, and the MIMs of
+kobolt_load moved up to 1.5 um above the resistor heads. A dummy tie below the
+M3 row also crowded the vss columns beside it (met1.2), so the dummy gates are
+tied above the row.
+
+29. Common source still over its wiring budget at the new balance
+=================================================================
+
+With gm3 halved and RL at about 4 kohm, the redrawn cells extract 56.1 fF on cs
+against its budget of 50 fF (37.1 fF in kobolt_gm, 18.9 fF in kobolt_pair),
+from 57.4 fF before. Of the kobolt_gm part, 26.4 fF is the bottom plate of Cc
+and the head of Rs to vss, which the 3 pF of Cc fixes, and 10.7 fF is the
+capacitor to d under the met4 strip of Cc, in parallel with Cc. d carries
+28.5 fF against its 40 fF.
+
+At the new balance the gain is more sensitive to these loads. In design runs of
+``signoff sim signoff/kobolt.toml gain --corner ss --at temp=85 --at vdd=1.62``
+on the working tree, the worst point read 16.92 dB with ``--schematic`` and
+15.33 dB on the extracted core, a loss of 1.58 dB. The same two runs on the
+former cells and layout read 16.73 and 15.72 dB, a loss of 1.01 dB. On the
+schematic, 56 fF from cs to vss alone cost 1.31 dB and 28.5 fF from d to vss
+0.71 dB, while 22 fF on each IF output moved the gain by less than 0.02 dB.
+The extracted worst corner stays above the design target of 15 dB by 0.33 dB,
+and the budget miss is left as drawn.
+
+30. Tone reader folding LO products onto the IF
+===============================================
+
+The gain reader resampled each waveform onto 64 points per IF period, 640 MS/s
+at the 10 MHz IF, before it took the Fourier component. At the 1 GHz LO no LO
+product lands on the IF that way, but at an LO of 430 MHz the product at three
+times the LO (1.29 GHz) folds onto 10 MHz. The design review (DR-27) found the
+reader giving 20.35 dB at tt there, where a reader on the simulator's own time
+points gave 19.89 dB. The reader
+now integrates the product with the phasor on the simulator's own time points,
+with the window's ends interpolated, so nothing is resampled. Its unit test
+holds a 1 mV IF tone beside a 20 mV product at 1.29 GHz on an uneven 10 ps
+grid and must read the tone within 0.01 dB. The former reader read that
+signal 26.4 dB high.
