@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 DRAWN   := kobolt_gm kobolt_pair kobolt_load
 
-.PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic crossings-model clean
+.PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic crossings-model noise-transient balance large-signal blocker clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -35,6 +35,23 @@ crossings-schematic:
 # the model bench alone at the crossings, into doc/crossings_model.rst
 crossings-model:
 	$(PYTHON) corners/crossings.py --bench model
+
+# seeded transient noise of the whole mixer at tt, outside CI, recorded in doc/
+noise-transient:
+	signoff sim corners/noise_transient.toml noise_transient --corner tt --at temp=27 --at vdd=1.8 --out build/noise_transient
+
+# transconductor and load balance on the schematics, outside CI, into doc/balance.rst
+balance:
+	$(PYTHON) corners/balance.py
+
+# large-signal bench at all twelve points and the crossings, outside CI, into
+# doc/large_signal.rst; three simulations at a time
+large-signal:
+	nice -n 10 $(PYTHON) -m kobolt.large_signal record large_signal
+
+# blocker level for 1 dB of desensitisation at tt, ss and ff, into doc/blocker.rst
+blocker:
+	nice -n 10 $(PYTHON) -m kobolt.large_signal record blocker
 
 # datasheet plots and tables from the last sign-off run and a typical model run
 DATASHEET_RUN := build/datasheet

@@ -270,8 +270,9 @@ def intercept(tone_dbm, fundamentals, products, order, tolerance=0.3):
     are the output amplitudes in each run, each a number or the values either side;
     each run pairs its weakest fundamental with its strongest product. The slopes
     are fitted over the runs, in dB per dB. The intercept is the lowest that any
-    run gives, and None where the product does not rise at order +/- tolerance.
-    Returns (intercept_dbm, product_slope, fundamental_slope, product_dbc).
+    run gives, and None where the product does not rise at order +/- tolerance
+    (tolerance None takes any slope). Returns (intercept_dbm, product_slope,
+    fundamental_slope, product_dbc).
     """
     tone_dbm = np.asarray(tone_dbm, float)
     if tone_dbm.ndim != 1 or tone_dbm.size < 2 or len(fundamentals) != tone_dbm.size or len(products) != tone_dbm.size:
@@ -289,6 +290,6 @@ def intercept(tone_dbm, fundamentals, products, order, tolerance=0.3):
     fundamental_slope = float(np.polyfit(tone_dbm, fundamental_db, 1)[0])
     dbc = product_db - fundamental_db
     figure = float(np.min(tone_dbm - dbc / (order - 1)))
-    if abs(product_slope - order) > tolerance:
+    if tolerance is not None and abs(product_slope - order) > tolerance:
         figure = None
     return figure, product_slope, fundamental_slope, [float(value) for value in dbc]
