@@ -15,8 +15,11 @@ SKY130 PDK. An NMOS common-source transconductor (M3 with its cascode M3c and a
 PMOS load M4) turns the RF voltage at its gate into a current. A 3 pF MIM
 capacitor Cc couples that current into the common source cs of an NMOS
 switching pair, and a 5 kohm res_high_po resistor Rs returns cs to ground. The
-IF load is a 1.5 kohm resistor and a 1.1 pF MIM capacitor to ground on each
+IF load is a 4 kohm resistor and a 0.4 pF MIM capacitor to ground on each
 side, so the pair carries no DC current and its source and drains sit at 0 V.
+M3 carries 0.8 mA, a 1:16 copy of the 50 uA bias input. Its transconductance
+is set at half of what the gain alone would ask, with RL raised to hold the
+gain, because the swing at cs limits the input compression point (section 7).
 
 Each switch gate sits at V_G and takes a 0.5 V peak LO through a 1.5 pF MIM
 capacitor. V_G lies below the switches' threshold V_T, so both switches are off
@@ -29,7 +32,9 @@ supply.
 
 kobolt_gm, kobolt_pair and kobolt_load are drawn, extracted and simulated from
 their extraction (capacitance only). kobolt_lo and kobolt_vgbias are simulated
-from their schematics with estimated wire loads. Every figure below names the
+from their schematics with estimated wire loads. The vg pin for the tester is a
+branch of its own, a 20 kohm res_high_po from the V_G node, so that the
+tester's probe stays outside the bias loop. Every figure below names the
 netlist it comes from and the run that made it.
 
 2 Ports
@@ -64,7 +69,7 @@ The top cell kobolt has the following ports.
    * - vrep, vg
      - output
      - replica voltage and switch gate bias for the tester, unloaded in
-       operation
+       operation, vg through a 20 kohm branch
 
 Kobolt has no logic. The trim code is a set of static pins that the tester
 drives and that the bias generator decodes with pass gates. There is therefore
@@ -106,9 +111,10 @@ and supply at each corner as listed in section 4. The LO is 1 GHz, the RF tone
 
 The table below gives every row of the specification at each corner, with the
 least and greatest figure over the row's temperatures and supplies and the
-margin to the nearer limit. It comes from ``signoff run signoff/kobolt.toml``
-on commit 02fb470 (the CI run, 20 min 12 s on 8 cores), with the drawn cells
-extracted. The gain, duty-cycle,
+margin to the nearer limit. It comes from a whole ``signoff run
+signoff/kobolt.toml`` on the working tree at commit e67262e, with the
+large-signal bench as committed after it and the circuits and layout of this
+release, with the drawn cells extracted. The gain, duty-cycle,
 supply-current, stability and start-up figures are transistor-level results.
 The noise figure is a model estimate from .noise at 16 frozen LO phases (see
 section 6), and model_cg compares the model's gain with a transistor
@@ -148,7 +154,8 @@ The rows and their temperatures and supplies are:
      - supply current with ibias, LO and RF running
      - tt, 27 C, 1.8 V
    * - stability
-     - lowest phase margin of the M4 loop and the bias loop
+     - lowest phase margin of the M4 loop and the bias loop, the tester ports
+       open and with 200 pF on each
      - -40 and 85 C, 1.62 and 1.98 V
    * - startup
      - settling of V_G and supply current after the supply ramp
@@ -192,6 +199,12 @@ an error. A die whose code would fall outside 0 to 31, or whose V_G falls
 below the amplifier's range, is untrimmable and counts as a yield miss. The
 procedure is kobolt/tester.py.
 
+The vg pin is a branch of its own, a 20 kohm res_high_po from the V_G node, so
+the tester's probe of about 200 pF stays outside the bias loop. The tester
+waits 20 us after each code before it reads vg. A meter of 10 Mohm input
+resistance reads vg about 1 mV low (0.8 mV at V_G = 0.4 V), a tenth of an LSB
+and the same at every code.
+
 6 Gain and noise model
 ======================
 
@@ -207,7 +220,17 @@ output. The LO-driven ripple that the gate charges put on cs is solved first,
 so that a small voltage at a switch gate reaches the IF through g'(V) v_DS
 and through the charge it moves. N harmonics are doubled until the gain moves
 by less than 0.01 dB. Against the transistor transient of the same bench the
-model reads 0.19 to 0.35 dB low at every corner (model_cg in section 4).
+model reads 0.14 to 0.23 dB low at every corner (model_cg in section 4).
+
+The model holds for kobolt's AC-coupled pair alone, whose switches carry no DC
+current. Each switch is tabulated at 0 V drain-source voltage and M3 is a fixed
+transconductance, so a DC tail current through the pair, and M3 leaving
+saturation while both switches are off, lie outside it. The model therefore
+does not implement the topology of the reference (Generalized Noise Analysis of
+Active Mixers by Simple Linear Periodic Time-Varying Circuit Model, section II)
+and does not reproduce its OFF-overlap result with a DC tail (section III).
+The DC tail input of kobolt/model.py serves one unit test of the conductance
+path, and the model bench never sets it.
 
 The model bench (``python3 -m kobolt.model_bench``) trims the die, reads the
 operating point and the LO at each gate from a transistor transient of the
@@ -215,8 +238,8 @@ whole mixer, tabulates g(V) and the capacitances of each extracted switch over
 its gate swing, and reads gm3, the admittance at d, Cc, Rs and C_p from AC runs
 of the extracted kobolt_gm and kobolt_pair, and RL and the IF capacitance from
 the extracted kobolt_load with the 0.2 pF next stage. Nothing is typed in. The
-elements of the typical run (tt, 27 C, 1.8 V, ``make datasheet`` on commit
-02fb470) are:
+elements of the typical run (tt, 27 C, 1.8 V, ``make datasheet``, a design
+run on the working tree of commit e67262e, extracted core) are:
 
 .. include:: tables/elements.rst
 
@@ -242,13 +265,33 @@ typical point are:
 .. image:: kobolt_gain_noise.png
    :alt: Model conversion gain and noise estimate against IF frequency
 
-Below 1 MHz the estimate is flat, because the switches' flicker reaches the IF
-only through beta, which is a few uS. Above 1 MHz it rises to about 3 nV/rtHz
-near 10 MHz. There Cc, whose high-pass corner with Rs lies near 10 MHz, passes
-noise from d into cs at the IF itself, and the frozen-phase average counts it
-at the output, while a commutating pair moves such a source to the LO
-sidebands. The estimate therefore overstates the noise there. The rise was not
-split by device.
+Below 1 MHz the estimate is flat, and the switches' flicker adds 0.046 nV/rtHz
+to it at 100 kHz. Kobolt's low flicker has another cause than the OFF-overlap
+of the reference. There a DC tail current flows through the switches, and
+their flicker reaches the output by modulating the duty cycle of that current
+and by charging the tail capacitance (section I), which the OFF-overlap
+reduces (section III). In kobolt no DC current flows in the switches, so a
+switch's flicker modulates no output current. It reaches the IF only through
+the ripple that the LO's gate charge puts on cs and on the IF nodes, which
+beta (3.2 uS at the typical point) measures.
+
+Above 1 MHz the estimate rises to about 3 nV/rtHz near 10 MHz. There Cc, whose
+high-pass corner with Rs lies near 10 MHz, passes noise from d into cs at the
+IF itself, and the frozen-phase average counts it at the output, while a
+commutating pair moves such a source to the LO sidebands. The rise is an
+artifact of the method and overstates the noise there.
+
+A transient of the whole mixer with seeded white sources checks the method
+(``make noise-transient``, recorded in doc/noise_transient.rst). It holds four
+sources alone (M3's channel at d, Rs and each RL), sized from .noise of M3 and
+from 4kT/R, and reads the gain in the same run. In a design run on the
+working tree of commit 450ab43 (tt, 27 C, 1.8 V, extracted core, 25 us at a
+20 ps step) it gave 1.95 nV/rtHz from 60 kHz to 1 MHz (spread 1.0 dB) and
+1.60 nV/rtHz from 1 to 9.5 MHz (spread 0.4 dB), against 1.94 nV/rtHz from the
+model for the same four sources. The estimate thus lies within the transient's
+spread near 100 kHz and 1.7 dB high above 1 MHz. The run leaves out the other
+sources and was made at tt alone, so the frozen-phase estimate stays the noise
+row's figure.
 
 6.3 Folding factors
 -------------------
@@ -256,27 +299,129 @@ split by device.
 alpha is the sum of |p^(n)|^2 relative to gm3^2, where p^(n) carries the RF
 voltage at f + n f_LO into the IF load current at f. beta is m1^(0), the IF
 load current per volt at a switch gate. Both are given at 100 kHz against eta,
-with C_p as extracted and with C_p = 0, the memoryless values of the
-reference (Generalized Noise Analysis of Active Mixers by Simple Linear Periodic
-Time-Varying Circuit Model, section II). The switches' gate capacitances stay
-in the network at C_p = 0, so beta does not fall to zero there. The eta of
-each row is set through V_G from eta = 1/2 - arcsin((V_T - V_G)/A_LO)/pi, with
-V_T taken where a switch conducts 10% of its conductance at the LO crest. At
-the trimmed bias this gives eta = 0.307 at the typical point, against 0.304 and
-0.305 from the trim bench at 27 C in the CI run.
+as extracted and for the memoryless network, in which every capacitance that
+reaches cs is set to zero: C_p, C_d (which reaches cs through Cc) and every
+gate and channel capacitance of the switches. Cc and the IF capacitance stay.
+This is the memoryless limit of the reference (section II) taken on kobolt's
+own network. With no charge moved and no DC current, v_DS stays at 0 there, so
+the memoryless beta is 0 at every eta and kobolt's beta comes entirely from
+the capacitance at cs and the switches' gate charge. A unit test checks the
+limit against the time averages of the instantaneous conductances on a network
+shaped like kobolt's.
+
+At the typical point the model gives alpha 0.076 and beta 3.2 uS as extracted,
+and 0.239 and 0 memoryless. The eta of each row is set through V_G from
+eta = 1/2 - arcsin((V_T - V_G)/A_LO)/pi, with V_T taken where a switch
+conducts 10% of its conductance at the LO crest. At the trimmed bias this
+gives eta = 0.307 at the typical point, against 0.2995 to 0.305 from the trim
+bench at tt in the sign-off run of section 4. The sweep comes from the model
+run of section 6.1.
 
 .. include:: tables/sweep.rst
 
 .. image:: kobolt_alpha_beta.png
    :alt: alpha and beta against eta
 
-7 Layout
+7 Large signals
+===============
+
+The input compression of kobolt is set by the pair. During the overlap both
+switches are off, so the RF current charges the capacitance at cs, and while a
+switch conducts in triode the IF voltage appears at cs. The swing at cs moves
+the switches' conduction windows against V_T - V_G of about 0.29 V. Its RF part
+scales with gm3 at a given gain, which is why M3 carries 0.8 mA and RL is
+about 4 kohm (doc/balance.rst).
+
+Input levels are peak amplitudes at the M3 gate, in dBm as
+V_peak^2 / (2 x 50 ohm). P1dB uses one tone at LO + 10 MHz. IIP3 uses two equal
+tones at LO + 10 and LO + 12 MHz at P1dB - 16 dB and P1dB - 10 dB per tone,
+each level its own 600 ns transient read over its last 500 ns, and is given
+only where IM3 rises 3 +/- 0.3 dB per dB. IIP2 uses the same tones and levels
+with IM2 at 2 MHz in the differential output and a 5 mV offset source in series
+with the M1 gate, a bench stimulus that stands for the switches' mismatch. The
+common-mode IM2 is read at 2 MHz on (ifp + ifn)/2. The figures below come from
+the large-signal bench in the sign-off run of section 4 (extracted core), and
+those at ff, -40 C and 1.62 V from its twelve-point design run on the same
+cells. They are the project's own stretch rows, printed and gating nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 27 C, 1.8 V
+     - ff, -40 C, 1.98 V
+     - ff, -40 C, 1.62 V
+     - target
+   * - input P1dB
+     - 33.4 mV (-19.5 dBm)
+     - 25.8 mV (-21.8 dBm)
+     - 26.8 mV
+     - 35 mV (-19.1 dBm)
+   * - IIP3
+     - -9.8 dBm
+     - -11.8 dBm
+     - -11.6 dBm
+     - -10 dBm
+   * - IM3 slope
+     - 3.13
+     - 3.10
+     - 3.12
+     - 3 +/- 0.3
+   * - IIP2, 5 mV gate offset
+     - +31.0 dBm
+     -
+     -
+     - +30 dBm
+   * - common-mode IM2 intercept
+     - +9.3 dBm
+     -
+     -
+     -
+
+The fast corner when cold has the highest gain and the lowest compression
+point of the twelve points. The IM2 of the differential output rose 2.4 dB per
+dB between the two levels, and IIP2 is taken from the lower one. The
+third-order products below about 4 mV per tone are the circuit's and not a
+numerical floor (doc/failures.rst, note 31).
+
+The swings at the compression point at tt are -0.18 to +0.23 V at cs and
++/-0.14 V at each of ifp and ifn, and the mean of cs rises by 15 mV. ifp and
+ifn sit at 0 V DC and swing below ground by up to 0.14 V at the compression
+point, so the next stage must accept inputs down to -0.15 V about ground and
+must draw no DC current from them, because RL sets their DC level and any
+current through the pair's drains would put DC current into the switches.
+
+A blocker at LO + 30 MHz desensitises a 1 mV wanted tone at LO + 10 MHz by
+1 dB at 28.8 mV (-20.8 dBm) at tt and ss (-40 C, 1.62 V) and at 24.3 mV
+(-22.3 dBm) at ff (85 C, 1.98 V), while the mean of cs rises by 6 to 9 mV
+(``make blocker``, design runs on the working tree of commit 2f9ff11,
+extracted core, doc/blocker.rst). All twelve points and the crossings are run
+by ``make large-signal`` into doc/large_signal.rst.
+
+8 Layout
 ========
 
-The drawn cells and the wiring capacitance of each budgeted net, from
-``signoff extract signoff/kobolt_core.toml`` and ``python3 -m kobolt.wiring``
-on commit ef00a18, are listed below. The budget holds for the net over all
-drawn cells.
+The pair is one row of two-finger islands, the switches sharing cs and the
+replica sharing vrep, so that every finger of M1, M2 and MR has the same
+diffusion lengths on its two sides (0.30 and 0.85 um). M3 and M3c form one
+stacked row of 32 fingers each with the mirror reference in its middle and
+four dummy gates at each end. The sizes of the cells and the wiring
+capacitance of each budgeted net, from ``signoff extract
+signoff/kobolt_core.toml`` and ``python3 -m kobolt.wiring`` in a design run of
+the cells of commit 450ab43, are listed below. The budget holds for the net
+over all drawn cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+   * - kobolt_gm
+     - 102.4 x 96.3 um
+   * - kobolt_pair
+     - 23.9 x 8.6 um
+   * - kobolt_load
+     - 29.2 x 38.5 um
 
 .. list-table::
    :header-rows: 1
@@ -288,31 +433,31 @@ drawn cells.
      - total
      - budget
    * - d
-     - 39.7 fF
+     - 28.5 fF
      -
      -
-     - 39.7 fF
+     - 28.5 fF
      - 40 fF
    * - cs
-     - 38.4 fF
-     - 19.2 fF
+     - 37.1 fF
+     - 18.9 fF
      -
-     - 57.6 fF
+     - 56.1 fF
      - 50 fF
    * - gp, gn
      -
-     - 8.9, 8.5 fF
+     - 8.5, 8.2 fF
      -
-     - 8.9, 8.5 fF
+     - 8.5, 8.2 fF
      - 30 fF
    * - ifp, ifn
      -
-     - 17.0 fF
-     - 8.9 fF
-     - 25.9 fF
+     - 16.1 fF
+     - 5.8 fF
+     - 21.8 fF
      - 30 fF
 
-cs misses its budget as extracted. 11.1 fF of it is one capacitor to d that
+cs misses its budget as extracted. 10.7 fF of it is one capacitor to d that
 Magic places under the met4 strip of Cc's top plate, in parallel with the 3 pF
 of Cc. The model takes C_p from the extracted cells and holds this wiring.
 
@@ -328,15 +473,14 @@ of Cc. The model takes C_p from the extracted cells and holds this wiring.
 The cells pass DRC in KLayout and Magic and LVS, and their own rows
 (``signoff run signoff/kobolt_core.toml``) are given in the README.
 
-8 Verification
+9 Verification
 ==============
 
 Two circuit faults and one layout fault are planted by ``signoff run`` in a
 copy of the project, and each must fail its row or check. Both circuit faults
 sit in blocks that stay schematic, because a slip in a drawn cell's schematic
-is seen only by LVS. The figures they give below come from design runs of the
-model and stability benches at every corner on a patched copy, made before
-commit 02fb470. In the CI run each fault failed its row.
+is seen only by LVS. The figures below come from the fault runs of the
+sign-off run of section 4, at all 12 points of each row.
 
 .. list-table::
    :header-rows: 1
@@ -346,19 +490,27 @@ commit 02fb470. In the CI run each fault failed its row.
      - caught by
    * - lo_cap_on_lop
      - second LO capacitor's top plate on lop in kobolt_lo, both gates in phase
-     - noise row, 10500 to 26500 nV/rtHz at all 12 points
+     - noise row, 20600 to 45083 nV/rtHz
    * - miller_cap_tenth
      - bias amplifier's Miller capacitor at a tenth of its width in
        kobolt_vgbias
-     - stability row, 25.4 to 31.2 deg at all 12 points
+     - stability row, 25.4 to 31.2 deg
    * - pair_replica_drain
-     - one replica finger's drain on the ifn strap in the pair's layout
+     - one replica island's drain on the ifn strap in the pair's layout
      - LVS of kobolt_pair
 
-The process crossings that the corners leave out were run outside CI on the
-extracted core and on the schematics (``make crossings``,
-``make crossings-schematic``). Their results are in doc/crossings.rst and
-doc/crossings_schematic.rst. The model bench was run there on its own
-(``make crossings-model``, doc/crossings_model.rst) on the extracted core: the
-noise estimate lies between 1.07 and 1.67 nV/rtHz and the model's gain within
-0.19 to 0.35 dB of the transistors' at all 16 points.
+The process crossings that the corners leave out (ss with high resistance, ff
+with low resistance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V) were
+run outside CI on the extracted core by ``make crossings`` on the working tree
+of commit 2f9ff11 (doc/crossings.rst). Every row held there: conversion gain
+of at least 16.27 dB (fs, 85 C, 1.62 V), trimmed eta of 0.283 to 0.312, phase
+margin of at least 74.8 deg, start-up within 3.70 us, supply current of at
+most 0.966 mA, noise estimate of 1.58 to 2.50 nV/rtHz and model_cg of 0.12 to
+0.24 dB. The kobolt_gm deck read |Z_d| of 1607 to 2078 ohm and I(M3)/(16 ibias)
+of 0.968 to 1.017. The schematic crossings (doc/crossings_schematic.rst) and
+the model bench alone at the crossings (doc/crossings_model.rst) were last run
+on the former balance, M3 of 64 fingers and RL of 1.5 kohm.
+
+The frozen-phase noise estimate was checked at tt against a seeded transient
+of the whole mixer on the extracted core, recorded in doc/noise_transient.rst
+(section 6.2).

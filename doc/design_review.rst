@@ -13,8 +13,11 @@ The plan was reviewed by working concrete cases through it at the worst
 corners before any circuit was designed. The table below keeps each fault that
 was shown, its severity, the fix and the run or test that covers it. DR-1 to
 DR-10 come from the first review of the plan, DR-11 to DR-13 from a second one,
-and DR-14 to DR-18 from the review of the plan as revised from the first cut's
-figures.
+DR-14 to DR-18 from the review of the plan as revised from the first cut's
+figures, DR-19 to DR-28 from a review of the drawn and signed design, and
+DR-29 to DR-33 from a review of the plan for large signals and for drawing the
+remaining blocks. DR-22 and DR-33 belong to the drawing of kobolt_lo,
+kobolt_vgbias and the top cell, and stay open until those are drawn.
 Each fix is in the circuit or the bench named, and no limit was eased.
 
 .. list-table::
@@ -186,3 +189,129 @@ Each fix is in the circuit or the bench named, and no limit was eased.
      - The miller_cap_tenth fault, failing the stability row at all 12
        points (25.4 to 31.2 deg against a worst margin of 75.8 deg without
        it).
+   * - DR-19
+     - high
+     - The replica fingers were drawn alone on their diffusion (0.30 um either
+       side of the gate), the switch fingers in pairs (0.30 and 0.85 um). The
+       kit models the threshold shift of these lengths only where sa and sb
+       are given, which no extraction does. With them written in, ss at
+       -40 C and 1.62 V trimmed to eta 0.3195 instead of 0.3117.
+     - The replica is drawn in two-finger islands (vss R vrep R vss) from the
+       switches' island, so every finger of M1, M2 and MR has 0.30 and
+       0.85 um on its two sides.
+     - tests/test_layout_pair.py reads the row and requires one (sa, sb) for
+       every finger. Trim runs at ss and ff with sa and sb written in, before
+       and after, are in doc/failures.rst (note 25): the redrawn pair reads
+       within 0.0009 of its own extraction.
+   * - DR-20
+     - high
+     - The tester's probe of about 200 pF sat on the bias amplifier's output.
+       Broken at the trimmed code at tt, the bias loop had 28.0 deg of phase
+       margin with 200 pF on vg and vrep.
+     - vg is a branch of its own (see DR-31).
+     - The stability bench's meter case at every corner: 79.6 deg or more at
+       ss and ff and 80.5 deg at tt in design runs (note 26).
+   * - DR-21
+     - high
+     - No bench covered large signals. At tt the input P1dB was about 19 to
+       25 mV at the M3 gate, limited by the swing at cs.
+     - The large-signal bench gives P1dB, IIP3, IIP2 with a 5 mV offset in one
+       gate path, the common-mode IM2, the swings and, outside CI, the
+       blocker level. gm3 is halved and RL raised to about 4 kohm at the same
+       gain.
+     - The large-signal stretch rows of signoff/kobolt.toml, doc/balance.rst,
+       doc/large_signal.rst and doc/blocker.rst, and the datasheet's section
+       on large signals.
+   * - DR-22
+     - low
+     - kobolt_lo puts each Clo's bottom plate on the switch gate, which once
+       drawn lowers the LO at the gate by about 2%.
+     - Clo's bottom plate goes on the driven side when kobolt_lo is drawn.
+     - Open until kobolt_lo is drawn and extracted.
+   * - DR-23
+     - medium
+     - The model's memoryless case zeroed C_p alone, while C_d through Cc and
+       the switch capacitances still reached cs (alpha 0.187 instead of
+       0.308 at tt).
+     - The memoryless network zeroes every capacitance that reaches cs.
+     - tests/test_model.py checks the limit on a network shaped like kobolt's
+       without DC current. The datasheet's curves are named memoryless.
+   * - DR-24
+     - medium
+     - The model's tests missed the gain read at harmonic -1, the folded
+       transconductor noise doubled and the flicker term doubled, and had no
+       known answer for the noise sum or the gate charge.
+     - Known-answer tests: a case with memory at cs whose sidebands differ,
+       hand-summed noise cases and hand-worked gate-charge cases.
+     - tests/test_model.py. Each slip, and 22 others, was planted in a scratch
+       copy of kobolt/model.py and failed at least one test.
+   * - DR-25
+     - medium
+     - The model cannot reproduce the reference's OFF-overlap result with a DC
+       tail current, whose mechanism it does not hold.
+     - The model's docstring and the datasheet state its domain, the AC-coupled
+       pair without DC current, and why kobolt's flicker is low. The tail
+       input serves one unit test alone.
+     - kobolt/model.py docstring, datasheet section 6.
+   * - DR-26
+     - low
+     - The frozen-phase estimate had no independent check.
+     - ``make noise-transient`` runs the whole mixer with seeded white sources
+       for M3, Rs and each RL and compares with the model for the same
+       sources.
+     - doc/noise_transient.rst: 1.95 against 1.94 nV/rtHz near 100 kHz and
+       1.60 against 1.94 nV/rtHz from 1 to 9.5 MHz at tt, extracted core.
+   * - DR-27
+     - medium
+     - The tone reader took 64 points per IF period, so at an LO of 430 MHz
+       the third LO harmonic folded onto the IF.
+     - The reader integrates on the simulator's own time points.
+     - tests/test_measure.py, an IF tone beside a 1.29 GHz product on an
+       uneven grid, read within 0.01 dB (note 30).
+   * - DR-28
+     - medium
+     - IM3 sat near -62 dBc below 4 mV per tone and did not fall with level,
+       and nothing said whether that was numerical.
+     - The step, tolerances, integration method, reader and window were
+       varied. The products are the circuit's, not a floor, and a finer step
+       alone raises the solver's noise. IIP3 is read only where IM3 rises
+       3 +/- 0.3 dB per dB.
+     - Note 31 in doc/failures.rst, and the slopes that the bench prints.
+   * - DR-29
+     - high
+     - Lowering gm3 by n and raising RL by n does not raise P1dB by 20 log n,
+       because cs loads each output as a switched capacitor and the IF
+       voltage itself appears at cs.
+     - A schematic sweep at n = 1, 2 and 4 settles the balance before any
+       redraw.
+     - doc/balance.rst: n = 2 raises the worst P1dB from 18.7 to 23.3 mV at
+       the same gain, n = 4 misses the gain and the 3 nV/rtHz noise target.
+       n = 2 is drawn.
+   * - DR-30
+     - medium
+     - The large-signal rows had no tones, levels or limits stated once.
+     - Tones at LO + 10 and LO + 12 MHz, levels at P1dB - 16 and - 10 dB per
+       tone, 35 mV for P1dB, -10 dBm for IIP3 and +30 dBm for IIP2.
+     - kobolt/large_signal.py with tests/test_large_signal.py.
+   * - DR-31
+     - high
+     - A resistor in series with the amplifier's output carries the 5 uA
+       string current, drops 100 mV and puts a pole beside the crossover.
+     - The vg pin hangs on a 20 kohm res_high_po branch from the V_G node
+       inside kobolt_vgbias, which carries only the meter's current. The
+       tester waits 20 us per code.
+     - The stability bench's meter case at every corner. kobolt/tester.py
+       holds the wait.
+   * - DR-32
+     - high
+     - Large-signal rows at twelve points would take CI past 30 minutes.
+     - CI runs tt and the two worst points of a twelve-point design run.
+       ``make large-signal`` runs all twelve and the crossings.
+     - doc/large_signal.rst and CI's wall time.
+   * - DR-33
+     - high
+     - Once kobolt_lo and kobolt_vgbias are drawn, a slip typed into their
+       schematics or caught by LVS no longer reaches a row.
+     - Circuit faults become resistor-length slips in drawn cells or slips in
+       cells/kobolt.sp.
+     - Open until kobolt_lo and kobolt_vgbias are drawn.

@@ -356,3 +356,59 @@ with the window's ends interpolated, so nothing is resampled. Its unit test
 holds a 1 mV IF tone beside a 20 mV product at 1.29 GHz on an uneven 10 ps
 grid and must read the tone within 0.01 dB. The former reader read that
 signal 26.4 dB high.
+
+31. Third-order products that were not a floor
+==============================================
+
+The first linearity runs at tt on the extracted core read the third-order
+products near -62 dBc at every level below 4 mV per tone, where a
+third-order product falls by 2 dB for each dB of level. An IIP3 read from
+such a floor would be a number from the wrong region, so the floor was
+settled before the bench read any intercept.
+
+Two tones at LO + 10 and LO + 12 MHz were run for 600 ns at tt, 27 C and
+1.8 V, with code 14, and the products at 8 and 14 MHz were read over 100 to
+600 ns. The runs used the large-signal transient in libngspice on the
+netlists that `signoff sim signoff/kobolt.toml gain --corner tt` wrote for
+the working tree of commit 4f58b0d (kobolt_gm, kobolt_pair and kobolt_load
+extracted, kobolt_lo and kobolt_vgbias schematic). The products at each
+setting are listed below, lower and upper product in dBc of their tones.
+
+=======================================================  ===============  ===============
+run                                                      1 mV per tone    4 mV per tone
+=======================================================  ===============  ===============
+10 ps, default tolerances                                -62.7 / -62.4    -52.2 / -51.9
+5 ps                                                     -63.8 / -61.8    -52.2 / -51.8
+2.5 ps                                                   -61.3 / -63.9    not run
+10 ps, reltol 1e-4                                       -61.7 / -61.6    not run
+10 ps, reltol 1e-5, abstol 1e-14, vntol 1e-8,            -61.9 / -61.7    -52.1 / -51.8
+chgtol 1e-17
+10 ps, Gear integration                                  -62.8 / -62.6    not run
+=======================================================  ===============  ===============
+
+The tone reader on the simulator's own time points and a reader on a
+uniform 1 ps grid agreed within 0.01 dB, and a window of 200 to 700 ns moved
+the products by at most 0.3 dB. The step, the tolerances, the integration
+method, the reader and the window therefore do not set the products, and
+they are not numerical.
+
+They are no floor either. At 10 ps they read -75.1 / -72.1 dBc at 0.5 mV,
+-62.7 / -62.4 dBc at 1 mV, -61.6 / -61.2 dBc at 2 mV and -52.2 / -51.9 dBc
+at 4 mV per tone. From 0.5 to 1 mV they rise as a third-order product does.
+From 1 to 2 mV they hold their level while their phase turns by about 30
+degrees, so a second contribution of opposite sign cancels part of the first
+there. The intermodulation is that of the circuit as simulated, and its
+source in the circuit was not traced. Note that the kit's nfet_01v8 is not
+smooth through V_DS = 0: a single switch finger at 0.87 V of gate voltage
+gives a quadratic term of its drain current of -6.3 mA/V^2 below zero and
+-5.4 mA/V^2 above it. Whether this part of the products comes from the
+model rather than from the circuit was not shown.
+
+What the solver adds shows on the bins of the 2 MHz grid where no product of
+the two tones lands (4, 6, 16 and 18 MHz). At 1 mV per tone they read -84 to
+-90 dBc at 10 ps, -70 to -80 dBc at 5 ps and -63 to -70 dBc at 2.5 ps with
+the default tolerances, so a finer step alone raises the solver's noise to
+the level of the products. The large-signal bench therefore keeps the gain
+bench's 10 ps step and the default tolerances, reads its products at
+P1dB - 16 dB and P1dB - 10 dB per tone, and gives IIP3 only where the
+products rise by 3 +/- 0.3 dB per dB.

@@ -230,6 +230,16 @@ def _trimmed(setting, frequency):
     return code, trimmable, ratio
 
 
+def _report_swings(reading, reference):
+    """Swings at cs and the IF nodes of one run, and the shift of the mean of cs."""
+    low, high = reading["cs"]
+    report("cs_min_v", low)
+    report("cs_max_v", high)
+    report("cs_shift_mv", (reading["cs_mean"] - reference["cs_mean"]) * 1e3)
+    report("if_swing_v", reading["if_peak"])
+    report("if_min_v", reading["if_low"])
+
+
 def large_signal_bench(setting):
     typical = os.environ.get("SIGNOFF_CORNER") == "tt"
     if typical:
@@ -259,12 +269,7 @@ def large_signal_bench(setting):
     report("p1db_dbm", measure.dbm(p1db))
     report("cg_small_db", reference_db)
     report("p1db_fall_db", reference_db - _gain_db(compressed))
-    low, high = compressed["cs"]
-    report("cs_min_v", low)
-    report("cs_max_v", high)
-    report("cs_shift_mv", (compressed["cs_mean"] - reference["cs_mean"]) * 1e3)
-    report("if_swing_v", compressed["if_peak"])
-    report("if_min_v", compressed["if_low"])
+    _report_swings(compressed, reference)
 
     _report_intercept("iip3", "im3", *two_tone_figures(two_tone[:2], 3))
     if typical:
@@ -298,12 +303,7 @@ def blocker_bench(setting):
     report("wanted_mv", abs(reference["gate"][RF_FREQUENCY]) * 1e3)
     report("cg_small_db", reference_db)
     report("desense_db", reference_db - _gain_db(at_level))
-    low, high = at_level["cs"]
-    report("cs_min_v", low)
-    report("cs_max_v", high)
-    report("cs_shift_mv", (at_level["cs_mean"] - reference["cs_mean"]) * 1e3)
-    report("if_swing_v", at_level["if_peak"])
-    report("if_min_v", at_level["if_low"])
+    _report_swings(at_level, reference)
     report("code", code)
     report("trimmable", int(trimmable))
     report("cpu_minutes", runner.cpu / 60)

@@ -40,126 +40,158 @@ kobolt_load are drawn, and kobolt_lo and kobolt_vgbias stay schematic.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/kobolt.toml` in the CI run
-on commit 02fb470, in which kobolt_gm, kobolt_pair and kobolt_load are
-simulated from their extracted layouts (capacitance only) and kobolt_lo and
-kobolt_vgbias from their schematics with estimated wire loads. The code of each
-run is trimmed at 27 C and 1.8 V by the tester procedure and then held. Every
-figure is a transistor-level ngspice result, except noise, which is a model
-estimate from .noise at 16 frozen LO phases, and model_cg, which compares the
-model with a transistor transient. The datasheet, `doc/datasheet.rst`, gives
-each row with its margin.
+The figures below come from a whole `signoff run signoff/kobolt.toml` on the
+working tree at commit e67262e, with the large-signal bench as committed after
+it and the circuits and layout of this release. In it kobolt_gm, kobolt_pair
+and kobolt_load are simulated from their extracted layouts (capacitance only) and kobolt_lo and kobolt_vgbias from their
+schematics with estimated wire loads. The code of each run is trimmed at 27 C
+and 1.8 V by the tester procedure and then held. Every figure is a
+transistor-level ngspice result, except noise, which is a model estimate from
+.noise at 16 frozen LO phases, and model_cg, which compares the model with a
+transistor transient. The datasheet, `doc/datasheet.rst`, gives each row with
+its margin.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| function_tt, conversion gain at tt, 1.8 V, 27 C | >= 12 dB | 18.16 dB | | | extracted core |
-| cg, conversion gain, -40 and 85 C, 1.62 and 1.98 V | >= 12 dB | 17.12 to 19.30 dB | 15.72 to 18.10 dB | 17.84 to 20.32 dB | extracted core |
-| eta_trimmed, -40, 27, 85 C, 1.62 and 1.98 V | 0.27 to 0.33 | 0.2995 to 0.3050 | 0.3105 to 0.3122 | 0.2810 to 0.2960 | extracted core |
+| function_tt, conversion gain at tt, 1.8 V, 27 C | >= 12 dB | 17.64 dB | | | extracted core |
+| cg, conversion gain, -40 and 85 C, 1.62 and 1.98 V | >= 12 dB | 16.65 to 18.74 dB | 15.33 to 17.62 dB | 17.47 to 19.77 dB | extracted core |
+| eta_trimmed, -40, 27, 85 C, 1.62 and 1.98 V | 0.27 to 0.33 | 0.2995 to 0.3050 | 0.3108 to 0.3121 | 0.2810 to 0.2960 | extracted core |
 | eta_untrimmed, code 16 (stretch, reported) | 0.27 to 0.33 | 0.289 to 0.295 | 0.315 to 0.317 | 0.260 to 0.276 | extracted core |
 | eta_yield, 40 samples at 1.62 V and -40 C | >= 0.95 | 1.00 | 1.00 | 1.00 | extracted core |
-| idd, supply current with ibias | <= 2.2 mA | 1.763 mA | | | extracted core |
-| stability, lowest phase margin | >= 45 deg | 76.9 to 78.1 deg | 75.8 to 77.0 deg | 78.1 to 79.2 deg | extracted core |
-| startup, settling after the supply ramp, worse of two ibias orders | <= 10 us | 3.58 to 3.60 us | 3.66 to 3.72 us | 3.51 to 3.54 us | extracted core |
-| noise, 100 kHz IF, input-referred DSB (estimate) | <= 8 nV/rtHz | 1.11 to 1.61 nV/rtHz | 1.15 to 1.70 nV/rtHz | 1.05 to 1.55 nV/rtHz | model, extracted core |
-| model_cg, model gain less transistor gain | <= 1 dB | 0.22 to 0.30 dB | 0.19 to 0.26 dB | 0.24 to 0.35 dB | model against extracted core |
+| idd, supply current with ibias | <= 2.2 mA | 0.966 mA | | | extracted core |
+| stability, lowest phase margin, tester ports open and with 200 pF | >= 45 deg | 75.5 to 77.2 deg | 72.3 to 75.2 deg | 78.1 to 79.1 deg | extracted core |
+| startup, settling after the supply ramp, worse of two ibias orders | <= 10 us | 3.58 to 3.60 us | 3.65 to 3.72 us | 3.51 to 3.53 us | extracted core |
+| noise, 100 kHz IF, input-referred DSB (estimate) | <= 8 nV/rtHz | 1.65 to 2.40 nV/rtHz | 1.71 to 2.52 nV/rtHz | 1.57 to 2.31 nV/rtHz | model, extracted core |
+| model_cg, model gain less transistor gain | <= 1 dB | 0.15 to 0.21 dB | 0.14 to 0.20 dB | 0.15 to 0.23 dB | model against extracted core |
+
+The project's own large-signal rows follow, from the same run, except the
+column at ff, -40 C and 1.62 V, which comes from the twelve-point design run of
+the large-signal bench on the same cells that chose the rows' points. They are stretch
+rows, printed in every run and gating nothing, because no balance of the
+transconductor and the load met them at every point (section 2.1). Input levels
+are V_peak^2 / (2 x 50 ohm) at the M3 gate. P1dB and IIP3 run at tt and at the
+two points that a design run at all twelve points showed worst, and IIP2 at tt
+with a 5 mV offset source in one switch's gate path.
+
+| row | limit | tt, 27 C, 1.8 V | ff, -40 C, 1.98 V | ff, -40 C, 1.62 V | status |
+|---|---|---|---|---|---|
+| p1db, input 1 dB compression, one tone at LO + 10 MHz | >= 35 mV (-19.1 dBm) | 33.4 mV | 25.8 mV | 26.8 mV | missed |
+| iip3, tones at LO + 10 and + 12 MHz | >= -10 dBm | -9.8 dBm | -11.8 dBm | -11.6 dBm | met at tt, missed at ff |
+| iip2, same tones, 5 mV gate offset | >= +30 dBm | +31.0 dBm | | | met |
 
 The ss corner pairs slow devices with low resistance and high capacitance, the
 ff corner fast devices with high resistance and low capacitance. In the same
-run the mismatch samples trim to codes 9 to 21 (tt), 12 to 25 (ss) and 8 to 18
-(ff), and their trimmed eta lies between 0.2968 and 0.3060 (tt), 0.3086 and
-0.3185 (ss) and 0.2780 and 0.2888 (ff). The plan's target of 0.28 to 0.32 for
-every sample is therefore missed by 0.002 at the lowest fast sample, while the
-specification's limits hold with 0.008 to spare. The largest part of the spread
-is the difference of V_T - V_rep between the slow and fast corners, which one
-tester constant cannot follow.
+run the mismatch samples trim to codes 10 to 24 (tt), 12 to 28 (ss) and 8 to 21
+(ff), and their trimmed eta lies between 0.2978 and 0.3063 (tt), 0.3095 and
+0.3169 (ss) and 0.2797 and 0.2890 (ff). The plan's target of 0.28 to 0.32 for
+every sample is therefore missed by 0.0003 at the lowest fast sample, while the
+specification's limits hold with 0.0097 to spare.
 
-The worst-corner gain on the extracted core is 15.72 dB, against 15.88 dB on
-the schematic with estimated wire loads (design run of the gain bench at tt,
-ss and ff on commit 9fceb7d, with the former 300 ns transient). The gain bench
-runs 200 ns at steps of 10 ps and reads its tones over the last 100 ns. Against
-the former run of 300 ns at 5 ps it read within 0.005 dB at tt in a design
-run, in a third of the time. The stability bench breaks the bias loop at the
-trimmed code and at 8 codes either side, and the start-up bench ramps the
-supply with ibias present and with ibias arriving 2 us after the supply has
-settled. The late order sets the startup figure.
+The worst-corner gain on the extracted core is 15.33 dB (ss, 85 C, 1.62 V),
+against 16.91 dB on the schematic in the balance sweep. The stability bench
+breaks the bias loop at the trimmed code and at 8 codes either side, once with
+the tester ports open and once with 200 pF on vg and vrep, and the start-up
+bench ramps the supply with ibias present and with ibias arriving 2 us after
+the supply has settled.
 
-At the process crossings that the corners leave out (ss with high resistance,
-ff with low resistance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V),
-`make crossings` on commit 5abf3b3 ran every bench on the extracted core and
-recorded the output in `doc/crossings.rst`. Every row held there: conversion
-gain of at least 16.46 dB (ff with low resistance, 85 C, 1.62 V), trimmed eta of
-0.283 to 0.312, phase margin of at least 76.3 deg, start-up within 3.70 us and
-supply current of at most 1.76 mA. The kobolt_gm deck read |Z_d| of at least
-822 ohm (sf, -40 C, 1.62 V) and I(M3)/(32 ibias) of 0.968 to 1.017. The same run
-on the schematics (`make crossings-schematic`, `doc/crossings_schematic.rst`),
-in which the three drawn cells carry no estimated wire loads because their
-extraction replaces them, also met every row, but read I(M3)/(32 ibias) of 0.903 to 0.949 at sf and 1.050
-to 1.078 at fs, outside the 5% that the current budget allows. The schematic
-writes M3 as one device of 64 fingers and the reference as one of 2, where the
-drawn cell extracts every finger on its own. The cause was not traced further,
-because the rows simulate the drawn cell.
+The noise estimate lies between 1.57 and 2.52 nV/rtHz at every corner, most of
+it the transconductor's own noise folded from the LO sidebands. A seeded
+transient of the whole mixer at tt (`make noise-transient`,
+`doc/noise_transient.rst`) read 1.95 nV/rtHz near 100 kHz for M3, Rs and RL
+against 1.94 nV/rtHz from the model for the same sources. The switches carry no
+DC current, so their flicker noise reaches the IF only through the charge that
+the LO moves on cs, and it adds under 0.05 nV/rtHz.
 
-The noise estimate lies between 1.05 and 1.70 nV/rtHz at every corner, most
-of it the transconductor's own noise folded from the LO sidebands (0.96 to
-1.49 nV/rtHz) and the IF-band noise of RL, Rs and the switches (0.44 to
-0.81 nV/rtHz). The switches carry no DC current, so their flicker noise reaches
-the IF only through the charge that the LO moves on cs. The model puts its
-leakage beta at 2.8 to 4.2 uS, and it adds at most 0.025 nV/rtHz. The model
-and the two circuit faults are described in the datasheet.
-
-The figure below plots the conversion gain and the noise estimate of each
-point of the sign-off run. It is drawn by `doc/datasheet.py` from the run's
-values.
+The figure below plots the conversion gain and the noise estimate of each point
+of the sign-off run. It is drawn by `doc/datasheet.py` from the run's values.
 
 ![Conversion gain and noise estimate over corners, extracted core](doc/kobolt_corners.png)
 
+### 2.1 Balance of the transconductor and the load
+
+The input compression point is set by the pair, not by M3. During the overlap
+both switches are off, so the RF current charges the capacitance at cs, and
+while a switch conducts, the IF voltage appears at cs. The swing at cs moves
+the switches' conduction windows. Its RF part scales with gm3 at a given gain,
+so M3 was halved to 32 fingers (0.8 mA) and RL raised from 1.5 to about
+4 kohm to hold the gain. `make balance` swept n = 1, 2 and 4 on the schematics
+(`doc/balance.rst`).
+
+| n | gm3 | RL | worst CG | worst P1dB | worst IIP3 | noise, ss | idd, tt |
+|---|---|---|---|---|---|---|---|
+| 1 | 21.7 mS | 1.5 kohm | 16.73 dB | 18.7 mV | -14.8 dBm | 1.65 nV/rtHz | 1.76 mA |
+| 2 | 10.9 mS | 4.0 kohm | 16.91 dB | 23.3 mV | -12.9 dBm | 2.39 nV/rtHz | 0.97 mA |
+| 4 | 5.4 mS | 10.7 kohm | 15.33 dB | 31.9 mV | -10.3 dBm | 3.60 nV/rtHz | 0.57 mA |
+
+Halving gm3 raised the worst P1dB by 1.9 dB, not 6 dB, because cs loads each
+output as a switched capacitor and the IF part of the swing does not scale.
+n = 4 lost 1.6 dB of gain at its largest RL, with the IF pole already near
+its 50 MHz floor, and its noise exceeds the 3 nV/rtHz target, so n = 2 was
+chosen and drawn. It also halves the supply current. On the extracted core the
+worst P1dB rose from 18.9 mV (ff, 85 C, 1.98 V, former cells) to 25.8 mV (ff,
+-40 C, 1.98 V).
+
 ## 3 Layout
 
-kobolt_gm, kobolt_pair and kobolt_load are drawn by `layout/kobolt_layout.py`
-(`make layout`), which writes their GDS into build/gds. The switching pair is
-one row of 6 um fingers at L = 0.15 um, with M1, M2 and the replica MR
-interleaved on one centroid, end dummies, and a dummy poly at each break of the
-replica's own diffusion. In kobolt_gm the cascode M3c and M3 form one stacked
-device with x3 in shared diffusion, the mirror reference sits inside the same
-diffusion, and Cc lies on the edge that faces the pair. kobolt_load is drawn in
-mirror image. Every MIM top plate is joined by one met4 strip down its centre,
-because Magic reads a full met4 plate over the met3 plate as wiring
+kobolt_gm, kobolt_pair and kobolt_load are drawn by the scripts in `layout/`,
+one a cell on a small module of shared device primitives, and `make layout`
+runs `layout/kobolt_layout.py` to write their GDS into build/gds. The switching
+pair is one row of 6 um fingers at L = 0.15 um, with M1, M2 and the replica MR
+interleaved on one centroid and end dummies. Every device sits in two-finger
+islands, the switches sharing cs and the replica sharing vrep, so every finger
+has 0.30 um of diffusion on its outer side and 0.85 um on its inner side, and
+each island break holds a dummy poly. The kit's nfet_01v8 shifts the threshold
+with these lengths, which no extraction writes, and the trim cannot remove a
+difference between the replica and the switches (doc/failures.rst, note 25).
+
+In kobolt_gm the cascode M3c and M3 form one stacked row of 32 fingers each
+with x3 in shared diffusion, and the mirror reference sits in the middle of the
+same diffusion, on the centroid of M3. Four dummy gates on vss close each end
+of the row, so that every M3 finger lies at least 2 um from the diffusion edge
+(note 27). M4 stands beside the row, and one met4 run joins its drains, Rf and
+the top plate of Cc, which lies on the edge that faces the pair. kobolt_load is
+drawn in mirror image. Every MIM top plate is joined by one met4 strip down its
+centre, because Magic reads a full met4 plate over the met3 plate as wiring
 capacitance although the capm plate screens it.
 
 `signoff run signoff/kobolt_core.toml` checks the three cells: no DRC error in
 KLayout or Magic, an LVS match, extraction, and one row of each cell's own on
-its extracted netlist. The rows below come from the CI run on commit 02fb470
-and equal those of commit ef00a18.
+its extracted netlist. The rows below come from a design run of that command
+on the cells of commit 450ab43, which ended SIGNOFF PASS.
 
 | cell | size | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| kobolt_gm | 105 x 100 um | impedance at d at 1 GHz, Cc branch taken out | >= 800 ohm | 982 ohm | 883 ohm | 1026 ohm |
-| kobolt_pair | 225 um2 | switch on-resistance at the LO crest | <= 150 ohm | 73 ohm | 53 ohm | 108 ohm |
-| kobolt_load | 1976 um2 | IF pole with 0.2 pF outside | 50 to 200 MHz | 81 MHz | 89 MHz | 76 MHz |
+| kobolt_gm | 102.4 x 96.3 um | impedance at d at 1 GHz, Cc branch taken out | >= 800 ohm | 1897 ohm | 1708 ohm | 1993 ohm |
+| kobolt_pair | 23.9 x 8.6 um | switch on-resistance at the LO crest | <= 150 ohm | 73 ohm | 53 ohm | 108 ohm |
+| kobolt_load | 29.2 x 38.5 um | IF pole with 0.2 pF outside | 50 to 200 MHz | 69 MHz | 78 MHz | 64 MHz |
 
-The kobolt_gm deck also prints I(M3)/(32 ibias), which is 0.996 (tt), 0.972
+The kobolt_gm deck also prints I(M3)/(16 ibias), which is 0.996 (tt), 0.972
 (ss) and 1.017 (ff) on the extracted cell.
 
 The wiring capacitance of each budgeted net is listed below. It is the sum of
 every extracted capacitor that touches the net, to vss and to other nets, from
-`signoff extract signoff/kobolt_core.toml` and `python3 -m kobolt.wiring` on
-commit ef00a18. The budget holds for the net over all drawn cells.
+`signoff extract signoff/kobolt_core.toml` and `python3 -m kobolt.wiring` in a
+design run on commit 450ab43. The budget holds for the net over all drawn
+cells.
 
 | net | kobolt_gm | kobolt_pair | kobolt_load | total | budget |
 |---|---|---|---|---|---|
-| d | 39.7 fF | | | 39.7 fF | 40 fF |
-| cs | 38.4 fF | 19.2 fF | | 57.6 fF | 50 fF |
-| gp | | 8.9 fF | | 8.9 fF | 30 fF |
-| gn | | 8.5 fF | | 8.5 fF | 30 fF |
-| ifp | | 17.0 fF | 8.9 fF | 25.9 fF | 30 fF |
-| ifn | | 17.0 fF | 8.9 fF | 25.9 fF | 30 fF |
+| d | 28.5 fF | | | 28.5 fF | 40 fF |
+| cs | 37.1 fF | 18.9 fF | | 56.1 fF | 50 fF |
+| gp | | 8.5 fF | | 8.5 fF | 30 fF |
+| gn | | 8.2 fF | | 8.2 fF | 30 fF |
+| ifp | | 16.1 fF | 5.8 fF | 21.8 fF | 30 fF |
+| ifn | | 16.1 fF | 5.8 fF | 21.8 fF | 30 fF |
 
-As extracted, cs misses its budget by 7.6 fF. Of d and cs, 11.1 fF is one
+As extracted, cs misses its budget by 6.1 fF. Of d and cs, 10.7 fF is one
 capacitor between the two that Magic places under the met4 strip of Cc's top
 plate, where the capm plate lies between the strip and the bottom plate. It
 stands in parallel with the 3 pF of Cc and does not load cs to ground. Without
-it, cs carries 46.5 fF and d 28.6 fF. Of the pair's 19.2 fF on cs, 14.7 fF is
-coupling to the drain columns across the gates.
+it, cs carries 45.4 fF and d 17.8 fF. The bottom plate of Cc and the head of
+Rs put 26.4 fF of the rest on vss, and of the pair's 18.9 fF on cs, 14.7 fF is
+coupling to the drain columns across the gates. At the present balance these
+loads cost more gain than before: at ss, 85 C and 1.62 V the schematic reads
+16.92 dB and the extracted core 15.33 dB (note 29).
 
 ![kobolt_gm](doc/kobolt_gm.png)
 
@@ -182,7 +214,7 @@ The top cell `kobolt` has the following ports.
 | trim4 ... trim0 | input | trim code, static levels at vdd or vss, trim4 the MSB |
 | ifp, ifn | output | differential IF at 0 V DC, 0.2 pF load each in the testbenches |
 | vrep | output | replica voltage for the tester, unloaded in operation |
-| vg | output | switch gate bias V_G for the tester, unloaded in operation |
+| vg | output | switch gate bias V_G for the tester, through a 20 kohm branch, unloaded in operation |
 
 ## 5 Trim at test
 
@@ -198,6 +230,12 @@ does not step by one LSB raises an error. A die whose code would fall outside 0
 to 31, or whose V_G falls below the bias amplifier's range, is untrimmable and
 counts as a yield miss. The procedure is `kobolt/tester.py`.
 
+The vg pin reaches V_G through a 20 kohm res_high_po branch that carries only
+the meter's current, so the probe's capacitance stays outside the bias loop.
+With a 200 pF probe the tester waits 20 us after each code before it reads vg,
+five time constants of the branch, and a 10 Mohm meter reads about 1 mV low,
+a tenth of an LSB.
+
 ## 6 Use
 
 The project needs the SKY130A PDK under `$PDK_ROOT`, ngspice 45 with its shared
@@ -205,8 +243,8 @@ library, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module,
 and the sign-off command `signoff`, which judges every row and runs DRC, LVS
 and extraction of the drawn cells. Only a run whose last line reads SIGNOFF
 PASS is signed off. Both `signoff run signoff/kobolt.toml` and
-`signoff run signoff/kobolt_core.toml` end SIGNOFF PASS, and
-`signoff/pending` is empty.
+`signoff run signoff/kobolt_core.toml` end SIGNOFF PASS. `signoff/pending`
+lists what is not met, as section 8 describes.
 
 The drawn cells must be built before any bench that simulates them:
 
@@ -216,28 +254,31 @@ The main job, the gain bench at the typical corner:
 
     make gain
 
-The tests of the tester procedure, the measurements and the model:
+The tests of the tester procedure, the measurements, the layout and the model:
 
     make test
 
 `make bench BENCH=trim CORNER=ss` runs any bench at one corner, and
 `make signoff` runs the whole sign-off of the mixer as CI does. `.ci/run` runs
-the tests, the layout and both sign-off configurations, in about 20 minutes on
-8 cores (20 min 12 s on commit 02fb470).
+the tests, the layout and both sign-off configurations, in about CI_MINUTES
+minutes on 8 cores.
 
-`make crossings` runs every bench at the process crossings that the corners
-leave out (ss with high resistance and low capacitance, ff with low resistance
-and high capacitance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V) on
-the extracted core, and records the output in `doc/crossings.rst`.
-`make crossings-schematic` does the same on the schematics, into
-`doc/crossings_schematic.rst`. `make crossings-model` runs the model bench
-alone at the crossings, into `doc/crossings_model.rst`, where the noise
-estimate reads 1.07 to 1.67 nV/rtHz and model_cg 0.19 to 0.35 dB. None of them
-runs in CI. `make layout-png` remakes the
-layout pictures. `make datasheet` runs the model bench once at tt, 27 C and
-1.8 V with its IF sweep and its eta = 0.5 case, sweeps the model and writes the
-plots and tables of `doc/datasheet.rst` from that run and from the last
-`make signoff`.
+The make targets below run outside CI, and each records its output in `doc/`.
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | every bench at the process crossings that the corners leave out (ss with high resistance and low capacitance, ff with low resistance and high capacitance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V), extracted core | `doc/crossings.rst` |
+| `make crossings-schematic` | the same on the schematics | `doc/crossings_schematic.rst` |
+| `make crossings-model` | the model bench alone at the crossings | `doc/crossings_model.rst` |
+| `make large-signal` | the large-signal bench at all twelve points and at the crossings | `doc/large_signal.rst` |
+| `make blocker` | the blocker level for 1 dB of desensitisation at tt, ss and ff | `doc/blocker.rst` |
+| `make balance` | the sweep of the transconductor and load balance on the schematics | `doc/balance.rst` |
+| `make noise-transient` | the seeded transient noise check at tt | `doc/noise_transient.rst` (written from the run's output) |
+| `make datasheet` | the model bench at tt with its IF sweep and eta = 0.5 case, and the plots and tables of `doc/datasheet.rst` from that run and the last `make signoff` | `doc/tables/`, `doc/*.png` |
+
+`make crossings-schematic` and `make crossings-model` were last run on the
+former balance (M3 of 64 fingers, RL of 1.5 kohm) and their records are of that
+design. `make layout-png` remakes the layout pictures.
 
 ## 7 Logic
 
@@ -247,9 +288,13 @@ logic testbench, no OpenROAD flow and no logic fault.
 
 ## 8 Open items
 
-Nothing stands in `signoff/pending`. The datasheet is `doc/datasheet.rst`,
-the design review of the plan `doc/design_review.rst`, and the design failures
-met so far are in `doc/failures.rst`. Two targets of the plan that are not
-limits of the specification are missed and written down in section 2 and
-section 3: the trimmed eta of the lowest fast sample (0.278 against a target of
-0.28) and the wiring of cs (57.6 fF against a budget of 50 fF).
+`signoff/pending`, which CI prints, lists every figure that is not met. The
+large-signal rows of section 2 are stretch rows. signoff refuses a pending row
+under a stretch row, because nothing fails there, so they stand in the list
+under keys of the project's own with the reason marked 'tool:', and every run
+prints them as missed. The list also holds the two targets of the plan that
+are not limits of the specification and are missed: the trimmed eta of the
+lowest fast sample (0.2797 against a target of 0.28) and the wiring of cs
+(56.1 fF against a budget of 50 fF). The datasheet is `doc/datasheet.rst`, the
+design review of the plan `doc/design_review.rst`, and the design failures met
+so far are in `doc/failures.rst`.
