@@ -111,10 +111,11 @@ and supply at each corner as listed in section 4. The LO is 1 GHz, the RF tone
 
 The table below gives every row of the specification at each corner, with the
 least and greatest figure over the row's temperatures and supplies and the
-margin to the nearer limit. It comes from a whole ``signoff run
-signoff/kobolt.toml`` on the working tree at commit e67262e, with the
-large-signal bench as committed after it and the circuits and layout of this
-release, with the drawn cells extracted. The gain, duty-cycle,
+margin to the nearer limit. It comes from ``signoff run signoff/kobolt.toml``
+in a run of ``.ci/run`` on a clean clone of commit 0e7f46a, with the drawn
+cells extracted. The tables and plots were drawn from a run of the same
+command on the working tree at commit e67262e with the large-signal bench
+added, whose figures equal those of the CI run in every row that both hold. The gain, duty-cycle,
 supply-current, stability and start-up figures are transistor-level results.
 The noise figure is a model estimate from .noise at 16 frozen LO phases (see
 section 6), and model_cg compares the model's gain with a transistor
@@ -340,9 +341,8 @@ only where IM3 rises 3 +/- 0.3 dB per dB. IIP2 uses the same tones and levels
 with IM2 at 2 MHz in the differential output and a 5 mV offset source in series
 with the M1 gate, a bench stimulus that stands for the switches' mismatch. The
 common-mode IM2 is read at 2 MHz on (ifp + ifn)/2. The figures below come from
-the large-signal bench in the sign-off run of section 4 (extracted core), and
-those at ff, -40 C and 1.62 V from its twelve-point design run on the same
-cells. They are the project's own stretch rows, printed and gating nothing.
+the large-signal bench in the CI run of section 4 (extracted core). They are
+the project's own stretch rows, printed and gating nothing.
 
 .. list-table::
    :header-rows: 1

@@ -40,10 +40,9 @@ kobolt_load are drawn, and kobolt_lo and kobolt_vgbias stay schematic.
 
 ## 2 Results
 
-The figures below come from a whole `signoff run signoff/kobolt.toml` on the
-working tree at commit e67262e, with the large-signal bench as committed after
-it and the circuits and layout of this release. In it kobolt_gm, kobolt_pair
-and kobolt_load are simulated from their extracted layouts (capacitance only) and kobolt_lo and kobolt_vgbias from their
+The figures below come from `signoff run signoff/kobolt.toml` in a run of
+`.ci/run` on a clean clone of commit 0e7f46a (23 min 34 s on 8 cores, beside
+other simulations). In it kobolt_gm, kobolt_pair and kobolt_load are simulated from their extracted layouts (capacitance only) and kobolt_lo and kobolt_vgbias from their
 schematics with estimated wire loads. The code of each run is trimmed at 27 C
 and 1.8 V by the tester procedure and then held. Every figure is a
 transistor-level ngspice result, except noise, which is a model estimate from
@@ -64,9 +63,7 @@ its margin.
 | noise, 100 kHz IF, input-referred DSB (estimate) | <= 8 nV/rtHz | 1.65 to 2.40 nV/rtHz | 1.71 to 2.52 nV/rtHz | 1.57 to 2.31 nV/rtHz | model, extracted core |
 | model_cg, model gain less transistor gain | <= 1 dB | 0.15 to 0.21 dB | 0.14 to 0.20 dB | 0.15 to 0.23 dB | model against extracted core |
 
-The project's own large-signal rows follow, from the same run, except the
-column at ff, -40 C and 1.62 V, which comes from the twelve-point design run of
-the large-signal bench on the same cells that chose the rows' points. They are stretch
+The project's own large-signal rows follow, from the same run. They are stretch
 rows, printed in every run and gating nothing, because no balance of the
 transconductor and the load met them at every point (section 2.1). Input levels
 are V_peak^2 / (2 x 50 ohm) at the M3 gate. P1dB and IIP3 run at tt and at the
@@ -156,8 +153,8 @@ capacitance although the capm plate screens it.
 
 `signoff run signoff/kobolt_core.toml` checks the three cells: no DRC error in
 KLayout or Magic, an LVS match, extraction, and one row of each cell's own on
-its extracted netlist. The rows below come from a design run of that command
-on the cells of commit 450ab43, which ended SIGNOFF PASS.
+its extracted netlist. The rows below come from the same run of `.ci/run` on
+commit 0e7f46a, which ended SIGNOFF PASS for both configurations.
 
 | cell | size | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|
@@ -260,8 +257,8 @@ The tests of the tester procedure, the measurements, the layout and the model:
 
 `make bench BENCH=trim CORNER=ss` runs any bench at one corner, and
 `make signoff` runs the whole sign-off of the mixer as CI does. `.ci/run` runs
-the tests, the layout and both sign-off configurations, in about CI_MINUTES
-minutes on 8 cores.
+the tests, the layout and both sign-off configurations, in about 24 minutes on
+8 cores (23 min 34 s on commit 0e7f46a).
 
 The make targets below run outside CI, and each records its output in `doc/`.
 
