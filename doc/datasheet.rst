@@ -395,8 +395,11 @@ A blocker at LO + 30 MHz desensitises a 1 mV wanted tone at LO + 10 MHz by
 1 dB at 28.8 mV (-20.8 dBm) at tt and ss (-40 C, 1.62 V) and at 24.3 mV
 (-22.3 dBm) at ff (85 C, 1.98 V), while the mean of cs rises by 6 to 9 mV
 (``make blocker``, design runs on the working tree of commit 2f9ff11,
-extracted core, doc/blocker.rst). All twelve points and the crossings are run
-by ``make large-signal`` into doc/large_signal.rst.
+extracted core, doc/blocker.rst). ``make large-signal`` ran the bench at all
+twelve points and the sixteen crossing points in design runs on the same cells
+(doc/large_signal.rst). Its lowest P1dB is 25.8 mV (ff, -40 C, 1.98 V), its
+lowest IIP3 -12.6 dBm (sf, -40 C, 1.62 V), and IIP2 at the five tt points lies
+between +30.0 and +31.5 dBm.
 
 8 Layout
 ========

@@ -76,6 +76,14 @@ with a 5 mV offset source in one switch's gate path.
 | iip3, tones at LO + 10 and + 12 MHz | >= -10 dBm | -9.8 dBm | -11.8 dBm | -11.6 dBm | met at tt, missed at ff |
 | iip2, same tones, 5 mV gate offset | >= +30 dBm | +31.0 dBm | | | met |
 
+`make large-signal` ran the same bench at all twelve points and at the
+sixteen crossing points on the cells of this release (design runs,
+`doc/large_signal.rst`). The lowest P1dB there is 25.8 mV (ff, -40 C, 1.98 V),
+the lowest IIP3 -12.6 dBm (sf, -40 C, 1.62 V), and IIP2 at the tt points lies
+between +30.0 and +31.5 dBm. `make blocker` (`doc/blocker.rst`) found that a
+blocker at LO + 30 MHz desensitises a 1 mV wanted tone by 1 dB at 28.8 mV at tt
+and ss and at 24.3 mV at ff.
+
 The ss corner pairs slow devices with low resistance and high capacitance, the
 ff corner fast devices with high resistance and low capacitance. In the same
 run the mismatch samples trim to codes 10 to 24 (tt), 12 to 28 (ss) and 8 to 21
