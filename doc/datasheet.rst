@@ -386,9 +386,10 @@ numerical floor (doc/failures.rst, note 31).
 
 The swings at the compression point at tt are -0.18 to +0.23 V at cs and
 +/-0.14 V at each of ifp and ifn, and the mean of cs rises by 15 mV. ifp and
-ifn sit at 0 V DC and swing below ground by up to 0.14 V at the compression
-point, so the next stage must accept inputs down to -0.15 V about ground and
-must draw no DC current from them, because RL sets their DC level and any
+ifn sit at 0 V DC and swing below ground at the compression point by 0.14 V at
+tt and by up to 0.151 V over every point of doc/large_signal.rst (ss with high
+resistance, -40 C, 1.98 V), so the next stage must accept inputs down to
+-0.16 V about ground and must draw no DC current from them, because RL sets their DC level and any
 current through the pair's drains would put DC current into the switches.
 
 A blocker at LO + 30 MHz desensitises a 1 mV wanted tone at LO + 10 MHz by
