@@ -16,19 +16,19 @@ xsinkcas    sink_top   ncas      sink_mid   vss   sky130_fd_pr__nfet_01v8  w=5 l
 xsinkreg    pcas       ncas      sink_top   vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low vgs leaves the cascode unit saturated
 
 * pmos reference, self-biased cascode
-xpref       pref_mid   pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 10 units of w=10 l=1, 50 uA
-xprefcas    pgate      pcas      pref_mid   vdd   sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ 10 units, long against dibl
-xrcas       pgate      pcas                 vss   sky130_fd_pr__res_high_po w=0.69 l=15.9 $ 8 kohm, 0.2 V of drain room for xpref
+xpref       pref_mid   pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 10 units of w=10 l=2, 50 uA: V_SG covers both V_DSAT at ff hot
+xprefcas    pgate      pcas      pref_mid   vdd   sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=10 ad=58 as=69.6 pd=402.9 ps=483.5 $ 10 units of w=40 l=0.5: low V_DSAT leaves room for xpref at ff hot
+xrcas       pgate      pcas                 vss   sky130_fd_pr__res_high_po w=0.69 l=3.3 $ short: xprefcas keeps 50 mV at ff hot, xpref 80 mV at ss cold
 
 * ----------------------------------------------------------------------------
 * Replica feed and string current
 * ----------------------------------------------------------------------------
 
-xrep        rep_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4 units, 20 uA: deeper weak inversion steepens V_rep over temperature
-xrepcas     vrep       pcas      rep_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 4 units
+xrep        rep_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4 units, 20 uA: deeper weak inversion steepens V_rep over temperature
+xrepcas     vrep       pcas      rep_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=4 ad=23.2 as=34.8 pd=161.16 ps=241.74 $ 4 cascode units
 
-xstr        str_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 unit, 5 uA
-xstrcas     tap31      pcas      str_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ flat I_s over supply
+xstr        str_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 unit, 5 uA
+xstrcas     tap31      pcas      str_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ flat I_s over supply
 
 * ----------------------------------------------------------------------------
 * Trim string
@@ -91,88 +91,89 @@ xinvn0      trim0_b    trim0     vss        vss   sky130_fd_pr__nfet_01v8  w=0.4
 
 * binary pass-gate tree, carries no dc current
 * level 1, trim0
-xsw0_0      sel1_0     trim0_b   tap0       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ few kohm, small tap load
-xsw0_1      sel1_0     trim0     tap1       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_2      sel1_1     trim0_b   tap2       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_3      sel1_1     trim0     tap3       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_4      sel1_2     trim0_b   tap4       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_5      sel1_2     trim0     tap5       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_6      sel1_3     trim0_b   tap6       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_7      sel1_3     trim0     tap7       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_8      sel1_4     trim0_b   tap8       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_9      sel1_4     trim0     tap9       vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_10     sel1_5     trim0_b   tap10      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_11     sel1_5     trim0     tap11      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_12     sel1_6     trim0_b   tap12      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_13     sel1_6     trim0     tap13      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_14     sel1_7     trim0_b   tap14      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_15     sel1_7     trim0     tap15      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_16     sel1_8     trim0_b   tap16      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_17     sel1_8     trim0     tap17      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_18     sel1_9     trim0_b   tap18      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_19     sel1_9     trim0     tap19      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_20     sel1_10    trim0_b   tap20      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_21     sel1_10    trim0     tap21      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_22     sel1_11    trim0_b   tap22      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_23     sel1_11    trim0     tap23      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_24     sel1_12    trim0_b   tap24      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_25     sel1_12    trim0     tap25      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_26     sel1_13    trim0_b   tap26      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_27     sel1_13    trim0     tap27      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_28     sel1_14    trim0_b   tap28      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_29     sel1_14    trim0     tap29      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_30     sel1_15    trim0_b   tap30      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw0_31     sel1_15    trim0     tap31      vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_0      sel1_0     trim0_b   tap0       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: conducts with the tap near vrep at ss, -40 C, 1.62 V
+xsw0_1      sel1_0     trim0     tap1       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_2      sel1_1     trim0_b   tap2       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_3      sel1_1     trim0     tap3       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_4      sel1_2     trim0_b   tap4       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_5      sel1_2     trim0     tap5       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_6      sel1_3     trim0_b   tap6       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_7      sel1_3     trim0     tap7       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_8      sel1_4     trim0_b   tap8       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_9      sel1_4     trim0     tap9       vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_10     sel1_5     trim0_b   tap10      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_11     sel1_5     trim0     tap11      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_12     sel1_6     trim0_b   tap12      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_13     sel1_6     trim0     tap13      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_14     sel1_7     trim0_b   tap14      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_15     sel1_7     trim0     tap15      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_16     sel1_8     trim0_b   tap16      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_17     sel1_8     trim0     tap17      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_18     sel1_9     trim0_b   tap18      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_19     sel1_9     trim0     tap19      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_20     sel1_10    trim0_b   tap20      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_21     sel1_10    trim0     tap21      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_22     sel1_11    trim0_b   tap22      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_23     sel1_11    trim0     tap23      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_24     sel1_12    trim0_b   tap24      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_25     sel1_12    trim0     tap25      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_26     sel1_13    trim0_b   tap26      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_27     sel1_13    trim0     tap27      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_28     sel1_14    trim0_b   tap28      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_29     sel1_14    trim0     tap29      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_30     sel1_15    trim0_b   tap30      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0_31     sel1_15    trim0     tap31      vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * level 2, trim1
-xsw1_0      sel2_0     trim1_b   sel1_0     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_1      sel2_0     trim1     sel1_1     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_2      sel2_1     trim1_b   sel1_2     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_3      sel2_1     trim1     sel1_3     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_4      sel2_2     trim1_b   sel1_4     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_5      sel2_2     trim1     sel1_5     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_6      sel2_3     trim1_b   sel1_6     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_7      sel2_3     trim1     sel1_7     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_8      sel2_4     trim1_b   sel1_8     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_9      sel2_4     trim1     sel1_9     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_10     sel2_5     trim1_b   sel1_10    vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_11     sel2_5     trim1     sel1_11    vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_12     sel2_6     trim1_b   sel1_12    vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_13     sel2_6     trim1     sel1_13    vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_14     sel2_7     trim1_b   sel1_14    vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1_15     sel2_7     trim1     sel1_15    vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_0      sel2_0     trim1_b   sel1_0     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_1      sel2_0     trim1     sel1_1     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_2      sel2_1     trim1_b   sel1_2     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_3      sel2_1     trim1     sel1_3     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_4      sel2_2     trim1_b   sel1_4     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_5      sel2_2     trim1     sel1_5     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_6      sel2_3     trim1_b   sel1_6     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_7      sel2_3     trim1     sel1_7     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_8      sel2_4     trim1_b   sel1_8     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_9      sel2_4     trim1     sel1_9     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_10     sel2_5     trim1_b   sel1_10    vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_11     sel2_5     trim1     sel1_11    vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_12     sel2_6     trim1_b   sel1_12    vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_13     sel2_6     trim1     sel1_13    vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_14     sel2_7     trim1_b   sel1_14    vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_15     sel2_7     trim1     sel1_15    vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * level 3, trim2
-xsw2_0      sel3_0     trim2_b   sel2_0     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2_1      sel3_0     trim2     sel2_1     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2_2      sel3_1     trim2_b   sel2_2     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2_3      sel3_1     trim2     sel2_3     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2_4      sel3_2     trim2_b   sel2_4     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2_5      sel3_2     trim2     sel2_5     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2_6      sel3_3     trim2_b   sel2_6     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2_7      sel3_3     trim2     sel2_7     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_0      sel3_0     trim2_b   sel2_0     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_1      sel3_0     trim2     sel2_1     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_2      sel3_1     trim2_b   sel2_2     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_3      sel3_1     trim2     sel2_3     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_4      sel3_2     trim2_b   sel2_4     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_5      sel3_2     trim2     sel2_5     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_6      sel3_3     trim2_b   sel2_6     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_7      sel3_3     trim2     sel2_7     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * level 4, trim3
-xsw3_0      sel4_0     trim3_b   sel3_0     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw3_1      sel4_0     trim3     sel3_1     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw3_2      sel4_1     trim3_b   sel3_2     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw3_3      sel4_1     trim3     sel3_3     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3_0      sel4_0     trim3_b   sel3_0     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3_1      sel4_0     trim3     sel3_1     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3_2      sel4_1     trim3_b   sel3_2     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3_3      sel4_1     trim3     sel3_3     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * level 5, trim4
-xsw4_0      tap        trim4_b   sel4_0     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw4_1      tap        trim4     sel4_1     vss   sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw4_0      tap        trim4_b   sel4_0     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw4_1      tap        trim4     sel4_1     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Error amplifier
 * ----------------------------------------------------------------------------
 
 * input stage
-xtail       tail_mid   pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 unit, low gm1 for a slow loop
-xtailcas    tail       pcas      tail_mid   vdd   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ratio holds against pref
+* The tail has no cascode. It sits at vrep plus the input pair's V_SG, 1.4 V at
+* ss and -40 C, which leaves 0.22 V at 1.62 V, room for one device and not two.
+xtail       tail       pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 unit, low gm1 for a slow loop
 xinm        amp_a      tap       tail       tail  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt, bulk on tail for headroom at ss cold
 xinp        amp_b      vrep      tail       tail  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched pair
 xloada      amp_a      amp_a     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain and match
 xloadb      amp_b      amp_a     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
-xsource     source_mid pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 units, 10 uA class A pull-up
-xsourcecas  vga        pcas      source_mid vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xsource     source_mid pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 units, 10 uA class A pull-up
+xsourcecas  vga        pcas      source_mid vdd   sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 xout        vga        amp_b     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 1.3x load density, wide to reach vg of 0.05 V
 
 * miller compensation

@@ -185,7 +185,54 @@ def stability_bench(setting):
     report("pm_deg", min(margins + [load_margin]))
 
 
-BENCHES = {"gain": gain_bench, "trim": trim_bench, "stability": stability_bench}
+# ----------------------------------------------------------------------------
+# bias generator headroom
+# ----------------------------------------------------------------------------
+
+def cell_devices(netlist, cell):
+    """(instance, drain, gate, source, model) of each MOSFET in one subcircuit of a netlist."""
+    lines, inside, devices = [], False, []
+    for raw in open(netlist).read().split("\n"):
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == cell
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) >= 6 and "fet" in words[5]:
+            devices.append((words[0], words[1], words[2], words[3], words[5]))
+    if not devices:
+        raise SystemExit(f"bench: no MOSFET of {cell} in {netlist}")
+    return devices
+
+
+def margin_bench(setting):
+    rig = Rig(deck("trim", setting), setting["folder"])
+    code, trimmable = rig.trim()
+    rig.condition(setting["temp"], setting["vdd"], code)
+    rig.op()
+
+    devices = cell_devices(setting["netlist"], "kobolt_vgbias")
+    readings = []
+    for instance, drain, gate, source, model in devices:
+        probe = f"@m.xvgbias.{instance}.m{model}"
+        values = [rig.simulator.value(f"{probe}[{name}]") for name in ("id", "vds", "vdsat")]
+        readings.append((f"{instance} (d {drain}, g {gate}, s {source})", *values))
+    margin, device = measure.saturation_margins(readings)
+
+    print(f"lowest margin: {device}")
+    report("margin_mv", margin * 1e3)
+    report("code", code)
+    report("trimmable", int(trimmable))
+
+
+BENCHES = {"gain": gain_bench, "trim": trim_bench, "stability": stability_bench, "margin": margin_bench}
 
 
 def main(argv):

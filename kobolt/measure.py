@@ -180,6 +180,25 @@ def lowest_margin(readings, floor):
     return min((margin, crossing, code) for code, _, margin, crossing in readings)
 
 
+def saturation_margins(readings, floor=0.5e-6):
+    """The lowest (margin, device) of the conducting devices among readings.
+
+    readings holds (device, id, vds, vdsat) for each MOSFET at one operating point.
+    A device that carries less than floor is a pass gate or an idle inverter and is
+    left out. The margin is |V_DS| - |V_DSAT|, so it is negative in triode.
+    """
+    margins = []
+    for device, current, vds, vdsat in readings:
+        values = (current, vds, vdsat)
+        if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+            raise MeasureError(f"{device}: unreadable operating point {values}")
+        if abs(current) >= floor:
+            margins.append((abs(vds) - abs(vdsat), device))
+    if not margins:
+        raise MeasureError("no device conducts, so no margin can be read")
+    return min(margins)
+
+
 # ----------------------------------------------------------------------------
 # large signals
 # ----------------------------------------------------------------------------

@@ -226,3 +226,29 @@ def test_lowest_margin_fails_on_railed_code(vg):
 def test_lowest_margin_fails_with_no_code():
     with pytest.raises(measure.MeasureError):
         measure.lowest_margin([], 0.1)
+
+
+# saturation margin
+def test_saturation_margin_picks_lowest_in_either_order():
+    readings = [("xa", 5e-6, 0.30, 0.10), ("xb", -50e-6, -0.16, -0.09), ("xc", 20e-6, 0.25, 0.12)]
+    for order in (1, -1):
+        margin, device = measure.saturation_margins(readings[::order])
+        assert device == "xb"
+        assert margin == pytest.approx(0.07)
+
+
+def test_saturation_margin_is_negative_in_triode():
+    margin, device = measure.saturation_margins([("xa", 5e-6, 0.036, 0.181), ("xb", 5e-6, 0.30, 0.10)])
+    assert (device, round(margin, 3)) == ("xa", -0.145)
+
+
+def test_saturation_margin_skips_idle_devices():
+    readings = [("pass", 1e-12, 0.0, 0.05), ("xa", 5e-6, 0.30, 0.10)]
+    assert measure.saturation_margins(readings) == (pytest.approx(0.20), "xa")
+
+
+@pytest.mark.parametrize("readings", [[], [("pass", 1e-12, 0.0, 0.05)], [("xa", float("nan"), 0.3, 0.1)],
+                                      [("xa", 5e-6, None, 0.1)]])
+def test_saturation_margin_fails_without_a_reading(readings):
+    with pytest.raises(measure.MeasureError):
+        measure.saturation_margins(readings)
