@@ -16,6 +16,7 @@ DRAIN_VOLTS = 0.01
 # loop probes
 CODE_SPREAD = 8           # codes either side of the trimmed one, the mismatch spread at one corner
 VG_OPERATING = 0.1        # lowest V_G at which the bias amplifier is not railed
+EXTREME_CODES = (0, 31)   # broken at any V_G, because code 31 asks for about 0.06 V at ff hot
 AC_POINTS, AC_START, AC_STOP = 50, 1e3, 10e9
 METER_LOAD = 200e-12      # tester's probe and meter on each of vg and vrep
 
@@ -134,15 +135,19 @@ def _loop(rig, voltage_probe, current_probe, drive, back):
     return measure.phase_margin(frequency, measure.loop_gain(v_drive, v_back, i_probe))
 
 
+def _bias_codes(code):
+    """The trimmed code, the codes that one corner's mismatch spread reaches, and both ends."""
+    spread = range(max(0, code - CODE_SPREAD), min(tester.CODES - 1, code + CODE_SPREAD) + 1)
+    return sorted(set(spread) | set(EXTREME_CODES))
+
+
 def _bias_loop(rig, code):
-    """The bias loop broken at the trimmed code and the codes about it: readings for lowest_margin."""
+    """The bias loop broken at each code of _bias_codes: readings for lowest_margin."""
     readings = []
-    for step in range(code - CODE_SPREAD, code + CODE_SPREAD + 1):
-        if not 0 <= step < tester.CODES:
-            continue
+    for step in _bias_codes(code):
         rig.set_code(step)
         (vg,) = rig.op("vg")
-        if vg < VG_OPERATING:
+        if vg < VG_OPERATING and step not in EXTREME_CODES:
             readings.append((step, vg, None, None))
             continue
         margin, crossing = _loop(rig, "vpb", "ipb", "vga", "gate_bias")
@@ -160,10 +165,11 @@ def stability_bench(setting):
     report("m4_pm_deg", load_margin)
     report("m4_ugf_mhz", load_crossing / 1e6)
 
-    # The bias loop is broken at the trimmed code and at the codes that the
-    # mismatch spread of one corner reaches, with the tester ports open and
-    # with the meter's probe on both. A code that asks the amplifier for a V_G
-    # near ground is a railed loop, not the operating one.
+    # The bias loop is broken at the trimmed code, at the codes that the
+    # mismatch spread of one corner reaches and at both ends of the DAC, with
+    # the tester ports open and with the meter's probe on both. Inside the
+    # spread, a code that asks the amplifier for a V_G near ground is a railed
+    # loop, not the operating one.
     margins = []
     for case, load in (("open", "1e-18"), ("meter", f"{METER_LOAD:g}")):
         rig.simulator.command(f"alter cmeter_vg = {load}")
@@ -174,7 +180,7 @@ def stability_bench(setting):
                 report(f"vg_code{step:02d}", vg)
             if margin is not None:
                 report(f"bias_pm_{case}_deg_code{step:02d}", margin)
-        margin, crossing, worst = measure.lowest_margin(readings, VG_OPERATING)
+        margin, crossing, worst = measure.lowest_margin(readings, VG_OPERATING, EXTREME_CODES)
         report(f"bias_pm_{case}_deg", margin)
         report(f"bias_ugf_{case}_mhz", crossing / 1e6)
         report(f"bias_worst_code_{case}", worst)
@@ -232,7 +238,28 @@ def margin_bench(setting):
     report("trimmable", int(trimmable))
 
 
-BENCHES = {"gain": gain_bench, "trim": trim_bench, "stability": stability_bench, "margin": margin_bench}
+# ----------------------------------------------------------------------------
+# duty-cycle DAC steps
+# ----------------------------------------------------------------------------
+
+def steps_bench(setting):
+    rig = Rig(deck("blocks/kobolt_vgbias_steps", setting), setting["folder"])
+    rig.condition(setting["temp"], setting["vdd"], 0)
+    deltas = []
+    for code in range(tester.CODES):
+        rig.set_code(code)
+        vrep, vg = rig.op("vrep", "vg")
+        deltas.append(vrep - vg)
+    error, lsb, monotonic = measure.dac_steps(deltas)
+
+    report("step_error_mv", error * 1e3)
+    report("lsb_mv", lsb * 1e3)
+    report("monotonic", int(monotonic))
+    report("delta_code0_mv", deltas[0] * 1e3)
+
+
+BENCHES = {"gain": gain_bench, "trim": trim_bench, "stability": stability_bench, "margin": margin_bench,
+           "steps": steps_bench}
 
 
 def main(argv):

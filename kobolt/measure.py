@@ -164,20 +164,41 @@ def phase_margin(frequency, gain):
     return float(180 + np.degrees(phase[i - 1] + share * (phase[i] - phase[i - 1]))), float(np.exp(x0 + share * (x1 - x0)))
 
 
-def lowest_margin(readings, floor):
+def lowest_margin(readings, floor, extremes=()):
     """The lowest (margin, crossing, code) of a loop broken at several codes.
 
-    readings holds (code, vg, margin, crossing) for each code, with margin None where
-    V_G lay below floor. Such a code is a railed amplifier, not an operating loop, so
-    the whole reading fails.
+    readings holds (code, vg, margin, crossing) for each code. A code other than
+    the extremes whose V_G lies below floor asks the amplifier for a railed output,
+    not an operating loop, so the whole reading fails. The extreme codes are the
+    DAC's own ends and are judged at whatever V_G they give, so each must have a
+    margin.
     """
     if not readings:
         raise MeasureError("no code was measured")
-    railed = [(code, vg) for code, vg, _, _ in readings if not vg >= floor]
-    if railed:
-        code, vg = railed[0]
-        raise MeasureError(f"V_G is {vg:.3f} V at code {code}, below {floor} V, so the loop there is railed")
+    for code, vg, margin, _ in readings:
+        if code in extremes:
+            if margin is None:
+                raise MeasureError(f"code {code} has no phase margin")
+        elif not vg >= floor:
+            raise MeasureError(f"V_G is {vg:.3f} V at code {code}, below {floor} V, so the loop there is railed")
     return min((margin, crossing, code) for code, _, margin, crossing in readings)
+
+
+def dac_steps(deltas):
+    """Largest deviation of one code step from the mean step, and the mean step.
+
+    deltas holds V_rep - V_G at codes 0 to 31, which must rise with the code. The
+    mean step over the 31 steps is the die's own LSB. A step that falls or stays
+    flat deviates by at least one LSB, so a small deviation also means monotonic.
+    """
+    deltas = np.asarray(deltas, float)
+    if deltas.shape != (32,) or not np.all(np.isfinite(deltas)):
+        raise MeasureError(f"expected 32 finite readings, got {deltas.size}")
+    steps = np.diff(deltas)
+    lsb = (deltas[-1] - deltas[0]) / steps.size
+    if not lsb > 0:
+        raise MeasureError(f"V_rep - V_G falls from code 0 to code 31 ({lsb * 1e3:.2f} mV a step)")
+    return float(np.max(np.abs(steps - lsb))), float(lsb), bool(np.all(steps > 0))
 
 
 def saturation_margins(readings, floor=0.5e-6):

@@ -33,3 +33,9 @@ def test_cell_devices_fails_on_a_missing_cell(tmp_path):
     path.write_text(NETLIST.replace("kobolt_vgbias", "kobolt_other"))
     with pytest.raises(SystemExit):
         bench.cell_devices(path, "kobolt_vgbias")
+
+
+def test_bias_codes_hold_the_spread_and_both_ends():
+    assert bench._bias_codes(14) == [0] + list(range(6, 23)) + [31]
+    assert bench._bias_codes(3) == list(range(0, 12)) + [31]
+    assert bench._bias_codes(30) == [0] + list(range(22, 32))

@@ -252,3 +252,46 @@ def test_saturation_margin_skips_idle_devices():
 def test_saturation_margin_fails_without_a_reading(readings):
     with pytest.raises(measure.MeasureError):
         measure.saturation_margins(readings)
+
+
+def test_lowest_margin_judges_the_extreme_codes_at_any_vg():
+    readings = [(14, 0.30, 70.0, 1e6), (31, 0.06, 48.0, 4e6), (0, 0.52, 80.0, 1e6)]
+    assert measure.lowest_margin(readings, 0.1, extremes=(0, 31)) == (48.0, 4e6, 31)
+    with pytest.raises(measure.MeasureError, match="code 31"):
+        measure.lowest_margin(readings, 0.1)
+
+
+def test_lowest_margin_fails_on_an_extreme_code_without_margin():
+    with pytest.raises(measure.MeasureError, match="code 0"):
+        measure.lowest_margin([(14, 0.30, 70.0, 1e6), (0, 0.52, None, None)], 0.1, extremes=(0, 31))
+
+
+# duty-cycle DAC steps
+def test_dac_steps_of_an_even_ladder():
+    deltas = 0.060 + 0.010 * np.arange(32)
+    error, lsb, monotonic = measure.dac_steps(deltas)
+    assert (error, lsb, monotonic) == (pytest.approx(0, abs=1e-12), pytest.approx(0.010), True)
+
+
+def test_dac_steps_find_one_doubled_step_anywhere():
+    for code in (1, 31):
+        deltas = 0.060 + 0.010 * np.arange(32)
+        deltas[code:] += 0.010
+        error, lsb, monotonic = measure.dac_steps(deltas)
+        assert lsb == pytest.approx(0.320 / 31)
+        assert error == pytest.approx(0.020 - 0.320 / 31)
+        assert monotonic
+
+
+def test_dac_steps_flag_a_falling_step():
+    deltas = 0.060 + 0.010 * np.arange(32)
+    deltas[[12, 13]] = deltas[[13, 12]]
+    error, _, monotonic = measure.dac_steps(deltas)
+    assert not monotonic and error > 0.010
+
+
+@pytest.mark.parametrize("deltas", [0.060 + 0.010 * np.arange(31), (0.060 + 0.010 * np.arange(32))[::-1],
+                                    np.full(32, np.nan)])
+def test_dac_steps_fail_on_short_reversed_or_garbled_readings(deltas):
+    with pytest.raises(measure.MeasureError):
+        measure.dac_steps(deltas)
