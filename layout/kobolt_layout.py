@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gm import draw_gm
+from lo import draw_lo
 from load import draw_load
 from pair import draw_pair
 
@@ -18,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def main():
     folder = ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_gm, draw_pair, draw_load):
+    for draw in (draw_gm, draw_pair, draw_lo, draw_load):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
