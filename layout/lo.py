@@ -10,7 +10,7 @@ LO_RES_WIDTH  = 0.35
 LO_RES_LENGTH = 29.0
 LO_RES_GAP    = 1.0           # resistor body from the centre line
 LO_CAP_SIDE   = 27.2
-LO_CAP_GAP    = 2.0           # capm edge from the centre line
+LO_CAP_GAP    = 2.9           # capm edge from the centre line, 1.34 um clear of the gate stack
 LO_STACK      = 0.6           # width of the gate via stack
 LO_GATE_BAR   = 0.5           # met4 from the top plate to the stack
 LO_TAB        = 2.0           # width of the driven plate's met3 tab
@@ -24,7 +24,8 @@ def draw_lo(layout):
     body = -LO_RES_GAP - LO_RES_WIDTH
     bottom_head, top_head = res_high_po(cell, body, 0.0, LO_RES_WIDTH, LO_RES_LENGTH)
 
-    # Gate stack on the upper head, widened past the head so via1 fits on a 0.35 um resistor
+    # The gate stack is drawn wider than the head, because via1 does not fit
+    # on the met1 of a 0.35 um resistor head.
     middle = body + LO_RES_WIDTH / 2
     stack = via_stack(cell, middle - LO_STACK / 2, top_head.bottom, middle + LO_STACK / 2, top_head.top,
                       "met1", "met4")
