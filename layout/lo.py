@@ -42,7 +42,7 @@ def draw_lo(layout):
 
     # bottom plate down to the driven side
     centre = capm.center().x
-    tab = box(cell, "met3", centre - LO_TAB / 2, LO_TAP[0], centre + LO_TAB / 2, plate.bottom)
+    box(cell, "met3", centre - LO_TAB / 2, LO_TAP[0], centre + LO_TAB / 2, plate.bottom)
 
     mirror_x(cell)
 
