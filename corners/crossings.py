@@ -18,7 +18,7 @@ CORES = os.environ.get("CORES", "6")
 
 # The block benches have no row, so their temperature and supply are swept here.
 EXTREMES = ["--at", "temp=-40,85", "--at", "vdd=1.62,1.98"]
-BENCHES = [("gm_block", EXTREMES), ("vgbias_block", EXTREMES), ("trim", []), ("gain", []),
+BENCHES = [("gm_block", EXTREMES), ("vgbias_block", EXTREMES), ("margin", []), ("trim", []), ("gain", []),
            ("stability", []), ("startup", []), ("model", [])]
 
 

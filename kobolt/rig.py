@@ -12,7 +12,7 @@ from kobolt.ngspice import Simulator
 LO_FREQUENCY = 1e9
 RF_FREQUENCY = 1.01e9
 IF_FREQUENCY = 10e6
-LO_SOURCE    = 0.5284     # open-circuit LO of each 50 ohm source, 0.500 V at the extracted gate at tt
+LO_SOURCE    = 0.5227     # open-circuit LO of each 50 ohm source, 0.500 V at the extracted gate at tt
 RF_SOURCE    = 1.06e-3    # open-circuit RF, about 1 mV at the M3 gate
 IBIAS        = 50e-6
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8

@@ -3,7 +3,7 @@ kobolt_lo block testbench
 * kobolt_lo_tb.sp      LO swing at the switch gates, 1 GHz
 * ----------------------------------------------------------------------------
 
-.param a_lo=0.5284
+.param a_lo=0.5227
 .param f_lo=1g
 .param v_g=0.42
 .param i_rep=20u
