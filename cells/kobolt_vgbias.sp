@@ -17,7 +17,7 @@ xsinkreg    pcas       ncas      sink_top   vss   sky130_fd_pr__nfet_01v8_lvt w=
 
 * pmos reference, self-biased cascode
 xpref       pref_mid   pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 10 units of w=10 l=2, 50 uA: V_SG covers both V_DSAT at ff hot
-xprefcas    pgate      pcas      pref_mid   vdd   sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=10 ad=58 as=69.6 pd=402.9 ps=483.5 $ 10 units of w=40 l=0.5: low V_DSAT leaves room for xpref at ff hot
+xprefcas    pgate      pcas      pref_mid   vdd   sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 10 units of w=40 l=0.5: low V_DSAT leaves room for xpref at ff hot
 xrcas       pgate      pcas                 vss   sky130_fd_pr__res_high_po w=0.69 l=3.3 $ short: xprefcas keeps 50 mV at ff hot, xpref 80 mV at ss cold
 
 * ----------------------------------------------------------------------------
@@ -25,10 +25,10 @@ xrcas       pgate      pcas                 vss   sky130_fd_pr__res_high_po w=0.
 * ----------------------------------------------------------------------------
 
 xrep        rep_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4 units, 20 uA: deeper weak inversion steepens V_rep over temperature
-xrepcas     vrep       pcas      rep_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=4 ad=23.2 as=34.8 pd=161.16 ps=241.74 $ 4 cascode units
+xrepcas     vrep       pcas      rep_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 4 cascode units
 
 xstr        str_mid    pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 unit, 5 uA
-xstrcas     tap31      pcas      str_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ flat I_s over supply
+xstrcas     tap31      pcas      str_mid    vdd   sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ flat I_s over supply
 
 * ----------------------------------------------------------------------------
 * Trim string
@@ -173,7 +173,7 @@ xloadb      amp_b      amp_a     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=
 
 * output stage
 xsource     source_mid pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 units, 10 uA class A pull-up
-xsourcecas  vga        pcas      source_mid vdd   sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+xsourcecas  vga        pcas      source_mid vdd   sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xout        vga        amp_b     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 1.3x load density, wide to reach vg of 0.05 V
 
 * miller compensation

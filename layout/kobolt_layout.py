@@ -11,6 +11,7 @@ import klayout.db as db
 from gm import draw_gm
 from load import draw_load
 from pair import draw_pair
+from vgbias import draw_vgbias
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def main():
     folder = ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_gm, draw_pair, draw_load):
+    for draw in (draw_gm, draw_pair, draw_load, draw_vgbias):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

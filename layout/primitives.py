@@ -116,13 +116,19 @@ def port_label(cell, metal, point, name):
     cell.shapes(layer).insert(db.DText(name, db.DTrans(db.DVector(snap(point.x), snap(point.y)))))
 
 
-def tap(cell, left, bottom, right, top, kind="p"):
-    """Substrate (p) or well (n) tap with li and met1 over it; returns the met1."""
+def tap(cell, left, bottom, right, top, kind="p", metal=True):
+    """Substrate (p) or well (n) tap with li and met1 over it; returns the met1.
+
+    With metal false the tap stops at li, so met1 can cross it anywhere;
+    the li is returned.
+    """
     box(cell, "tap", left, bottom, right, top)
     box(cell, "psdm" if kind == "p" else "nsdm",
         left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
     area = box(cell, "li", left, bottom, right, top)
     cut_array(cell, "licon", area, 0.12)
+    if not metal:
+        return area
     cut_array(cell, "mcon", area, 0.12)
     return box(cell, "met1", left, bottom, right, top)
 
@@ -287,3 +293,37 @@ def mos_row(cell, x, y, w, l, gates, kind, sd=0.29, sd_end=None, lvt=False, sing
         cut_array(cell, "mcon", column, 0)
         strip_boxes.append(box(cell, "met1", middle - 0.115, y + 0.04, middle + 0.115, y + w - 0.04))
     return {"strips": strip_boxes, "gates": gate_boxes}
+
+
+# ============================================================================
+# gate bars and links
+# ============================================================================
+
+def gate_bar(cell, gates, edge, side, pad_x):
+    """Poly bar 0.55 um beyond the diffusion edge (side -1 below, +1 above).
+
+    The bar joins the given gates, contacts each of them to one li bar and
+    holds an mcon at pad_x, clear of the strips; returns the met1 pad.
+    """
+    middle = edge + side * 0.55
+    points = sorted({snap(gate.center().x) for gate in gates} | {snap(pad_x)})
+    box(cell, "poly", min(gates[0].left, points[0] - 0.2), middle - 0.165,
+        max(gates[-1].right, points[-1] + 0.2), middle + 0.165)
+    for gate in gates:
+        if side < 0:
+            box(cell, "poly", gate.left, middle, gate.right, gate.bottom)
+        else:
+            box(cell, "poly", gate.left, gate.top, gate.right, middle)
+    for x in points:
+        box(cell, "licon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+    box(cell, "npc", points[0] - 0.185, middle - 0.185, points[-1] + 0.185, middle + 0.185)
+    box(cell, "li", points[0] - 0.165, middle - 0.085, points[-1] + 0.165, middle + 0.085)
+    box(cell, "mcon", pad_x - 0.085, middle - 0.085, pad_x + 0.085, middle + 0.085)
+    return box(cell, "met1", pad_x - 0.145, middle - 0.16, pad_x + 0.145, middle + 0.16)
+
+
+def link(cell, x, y):
+    """via1 at (x, y) with its own met1 and met2 pads."""
+    box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
