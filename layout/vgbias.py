@@ -164,7 +164,7 @@ def draw_vgbias(layout):
     # in met1; it reaches vdd through the tap column at the right end.
     column_left = mirror_right + 0.33
     box(cell, "nwell", ROW_X - 0.25, 0.05, column_left + 0.65, CASCODE_Y + 11.0)
-    vdd_tap = tap(cell, ROW_X, 0.3, column_left, 0.75, "n")
+    tap(cell, ROW_X, 0.3, column_left, 0.75, "n")
     tap(cell, column_left, 0.3, column_left + 0.45, CASCODE_Y + 10.75, "n")
     tap(cell, ROW_X, CASCODE_Y + 10.3, column_left, CASCODE_Y + 10.75, "n", metal=False)
     vdd_rail = box(cell, "met1", RISER["vdd"] - 0.13, 0.2, mirror_right, 0.85)
@@ -182,9 +182,7 @@ def draw_vgbias(layout):
     # cascode drains
     tracks = {}
     for net, y in TOP_BUS.items():
-        reach = {"pgate": [RISER["pgate"]], "vrep": [RISER["vrep"]],
-                 "tap31": [RISER["tap31"]], "vga": [RISER["vga"]]}[net]
-        tracks[net] = to_track(cell, of(cascode, net), y, reach)
+        tracks[net] = to_track(cell, of(cascode, net), y, [RISER[net]])
 
     # pgate: mirror gates, xprefcas drains, xrcas
     riser(cell, RISER["pgate"], pgate_pad.center().y, TOP_BUS["pgate"])
@@ -192,14 +190,15 @@ def draw_vgbias(layout):
     link(cell, RISER["pgate"], pgate_pad.center().y)
     box(cell, "met2", RISER["pgate"], pgate_pad.bottom + 0.03, pgate_pad.center().x, pgate_pad.top - 0.03)
     rcas = res_high_po(cell, 3.2, 10.0, CAS_RES_WIDTH, CAS_RES_LENGTH)
-    box(cell, "met1", rcas[1].left, 14.2, RISER["pgate"] + 0.13, 14.52)
+    rcas_top = rcas[1].center().y
+    box(cell, "met1", rcas[1].left, rcas_top - 0.16, RISER["pgate"] + 0.13, rcas_top + 0.16)
 
     # pcas: cascode gates, xrcas, xsinkreg drains
-    rcas_x = rcas[0].center().x
-    riser(cell, RISER["pcas"], 8.9, AMP_BUS["pcas"])
+    rcas_x, rcas_low = rcas[0].center().x, rcas[0].center().y
+    riser(cell, RISER["pcas"], rcas_low, AMP_BUS["pcas"])
     for x in (rcas_x, RISER["pcas"]):
-        link(cell, x, 8.9)
-    box(cell, "met2", rcas_x, 8.77, RISER["pcas"], 9.03)
+        link(cell, x, rcas_low)
+    box(cell, "met2", rcas_x, rcas_low - 0.13, RISER["pcas"], rcas_low + 0.13)
     link(cell, pcas_pad.center().x, pcas_pad.center().y)
     link(cell, RISER["pcas"], pcas_pad.center().y)
     box(cell, "met2", RISER["pcas"], pcas_pad.bottom + 0.03, pcas_pad.center().x, pcas_pad.top - 0.03)
