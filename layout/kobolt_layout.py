@@ -12,6 +12,7 @@ from gm import draw_gm
 from lo import draw_lo
 from load import draw_load
 from pair import draw_pair
+from vgbias import draw_vgbias
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def main():
     folder = ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_gm, draw_pair, draw_lo, draw_load):
+    for draw in (draw_gm, draw_pair, draw_lo, draw_vgbias, draw_load):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
