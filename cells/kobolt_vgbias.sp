@@ -18,7 +18,7 @@ xsinkreg    pcas       ncas      sink_top   vss   sky130_fd_pr__nfet_01v8_lvt w=
 * pmos reference, self-biased cascode
 xpref       pref_mid   pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 10 units of w=10 l=2, 50 uA: V_SG covers both V_DSAT at ff hot
 xprefcas    pgate      pcas      pref_mid   vdd   sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 10 units of w=40 l=0.5: low V_DSAT leaves room for xpref at ff hot
-xrcas       pgate      pcas                 vss   sky130_fd_pr__res_high_po w=0.69 l=3.3 $ short: xprefcas keeps 50 mV at ff hot, xpref 80 mV at ss cold
+xrcas       pgate      pcas                 vss   sky130_fd_pr__res_high_po w=0.69 l=1.6 $ short: xprefcas keeps 50 mV at fs hot, xpref 80 mV at ss cold
 
 * ----------------------------------------------------------------------------
 * Replica feed and string current
