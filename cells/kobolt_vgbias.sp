@@ -166,8 +166,8 @@ xsw4_1      tap        trim4     sel4_1     vss   sky130_fd_pr__nfet_01v8_lvt  w
 * The tail has no cascode. It sits at vrep plus the input pair's V_SG, 1.4 V at
 * ss and -40 C, which leaves 0.22 V at 1.62 V, room for one device and not two.
 xtail       tail       pgate     vdd        vdd   sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 unit, low gm1 for a slow loop
-xinm        amp_a      tap       tail       tail  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt, bulk on tail for headroom at ss cold
-xinp        amp_b      vrep      tail       tail  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched pair
+xinm        amp_a      tap       tail       tail  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16 $ lvt, bulk on tail, wide: low V_SG leaves the tail room at ss cold
+xinp        amp_b      vrep      tail       tail  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16 $ matched pair
 xloada      amp_a      amp_a     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain and match
 xloadb      amp_b      amp_a     vss        vss   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -40,6 +40,8 @@ MIRROR_ROW = [
 PAIR_ROW = [
     ("amp_a", "xinm", "tail", "xinp", "amp_b"),
     ("amp_b", "xinp", "tail", "xinm", "amp_a"),
+    ("amp_a", "xinm", "tail", "xinp", "amp_b"),
+    ("amp_b", "xinp", "tail", "xinm", "amp_a"),
 ]
 LOAD_ROW = [
     ("amp_a", "xloada", "vss", "xloadb", "amp_b"),

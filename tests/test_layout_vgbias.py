@@ -49,7 +49,7 @@ def test_every_matched_finger_has_the_same_diffusion_lengths(group):
 
 def test_finger_counts_follow_the_schematic():
     counts = {"xpref": 10, "xrep": 4, "xstr": 1, "xtail": 1, "xsource": 2,
-              "xinm": 2, "xinp": 2, "xloada": 1, "xloadb": 1}
+              "xinm": 4, "xinp": 4, "xloada": 1, "xloadb": 1}
     for row, size, _ in vgbias.MATCHED.values():
         for device, fingers in diffusion_lengths(row, size).items():
             if device in counts:
