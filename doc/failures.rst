@@ -412,3 +412,77 @@ the level of the products. The large-signal bench therefore keeps the gain
 bench's 10 ps step and the default tolerances, reads its products at
 P1dB - 16 dB and P1dB - 10 dB per tone, and gives IIP3 only where the
 products rise by 3 +/- 0.3 dB per dB.
+
+32. Bias amplifier tail and sink regulator out of saturation when cold
+=======================================================================
+
+The headroom bench (``python3 -m kobolt.bench margin``, which trims the die at
+27 C and 1.8 V, holds the code and reads V_DS - V_DSAT of every conducting
+device of kobolt_vgbias) was first run on the landed schematic at all twelve
+points. The tail cascode read -145.3 mV at ss, -40 C, 1.62 V (V_DS 0.036 V
+against V_DSAT 0.181 V) and -65.6 mV at tt, -40 C, 1.62 V. The tail sits at
+vrep plus the input pair's V_SG, near 1.40 V, which leaves 0.22 V for two
+devices. The sink regulator xsinkreg read 16.2 mV at ff, -40 C, 1.62 V and
+39.6 mV at tt, -40 C, 1.62 V, because the 8 kohm Rcas drop also sits in its
+branch. The tail cascode was removed, and the shorter Rcas of note 33 gave
+xsinkreg its room.
+
+33. Reference cascode in triode at the fast corner when hot
+===========================================================
+
+In the same run xprefcas read -115.8 mV at ff, 85 C, 1.62 V (V_DS 0.089 V
+against V_DSAT 0.205 V). The reference diode closes through its cascode, so
+V_SD of xpref and of xprefcas add up to V_SG of xpref, 0.408 V there, against
+0.368 V of the two saturation voltages. No value of Rcas alone can hold both
+devices 50 mV in saturation, and the review's 6.5 kohm would have left
+xprefcas at about -31 mV. The mirror units were lengthened to l = 2 um, which
+raises V_SG above the two saturation voltages, and the cascodes became units of
+w = 40 um at l = 0.5 um, whose V_DSAT is 0.086 to 0.092 V. Rcas then splits the
+room. At l = 3.3 um it left xprefcas 21.9 mV at the fs crossing at 85 C on the
+extracted cell, where V_SG of both devices is lowest, and at l = 2.4 um xpref
+fell below 80 mV at ss, -40 C. At l = 1.6 um the lowest margin over the three
+corners and the four crossings at -40 and 85 C and 1.62 and 1.98 V is
+53.2 mV (xprefcas, fs, 85 C), and xpref keeps 86.2 mV at ss, -40 C, 1.62 V
+(extracted cell, design runs on the working tree).
+
+34. Mismatch samples of the bias generator near triode at the slow cold corner
+==============================================================================
+
+Forty mismatch samples at ss, -40 C, 1.62 V through the headroom bench, on the
+drawn cell with the input pair at w = 8 um, gave a lowest margin of -8.6 mV
+and 14 samples below 50 mV. The tail carried up to 34% more current than its
+mirror unit in single samples, which raised its V_DSAT, and it was the lowest
+device in 23 samples. The input pair was widened to w = 16 um in four fingers a
+side (ABBA twice), which lowers the tail node, and the tail left the list of
+low samples. The rest are fingers of the sink xsink, whose drain sits at ncas
+less the V_GS of xsinkcas, where ncas comes from the small cascode bias stack
+of kobolt_gm. Widening xsinkcas raised the lowest sample to 17 mV but took
+the slow and fast corners at 85 C to 48.4 to 50.0 mV, and widening or
+shortening xsinkreg to compensate lowered them further, so both were
+reverted. The record of the final cell is in the README, section 3.2, and the
+samples stand open in signoff/pending.
+
+35. Resistor-length slips are seen by LVS
+==========================================
+
+Once kobolt_vgbias was drawn, the planned circuit fault aimed at stability,
+the bias amplifier's zero resistor at a tenth of its length, was simulated on
+the schematic at all twelve points: the lowest phase margin fell from 72 to
+69.3 deg, above the 45 deg limit. The vg port resistor at a tenth gave
+69.1 deg. Neither is a fault that the stability row can catch. Drawn at a
+tenth, the zero resistor also failed LVS ("xrzero is res_high_po W=1.41
+L=20.5 in the schematic and W=1.41 L=2.05 in the layout"), so a resistor drawn
+at the wrong length stops the extraction like any other drawing slip, and no
+row runs. Both circuit faults are therefore slips in cells/kobolt.sp, which the
+gain, model and start-up benches include: both LO inputs joined to lop, aimed
+at the noise row, and the transconductor's cs pin typed as vss, aimed at the
+main function row.
+
+36. Gate swing raised by the drawn LO input
+===========================================
+
+With Clo turned so that its bottom plate is on lop and lon and the 20 fF wire
+estimates replaced by the extraction, the trim bench read 0.5057 V of LO at
+the gate at tt, 27 C and 1.8 V, against 0.5002 V before. The open-circuit LO of
+each 50 ohm source was lowered from 0.5284 to 0.5227 V, which gives 0.5002 V
+again.
