@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 DRAWN   := kobolt_gm kobolt_pair kobolt_lo kobolt_vgbias kobolt_load
 
-.PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic crossings-model noise-transient balance large-signal blocker clean
+.PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic crossings-model crossings-margin noise-transient balance large-signal blocker clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -35,6 +35,10 @@ crossings-schematic:
 # the model bench alone at the crossings, into doc/crossings_model.rst
 crossings-model:
 	$(PYTHON) corners/crossings.py --bench model
+
+# the bias generator's headroom bench alone at the crossings, into doc/crossings_margin.rst
+crossings-margin:
+	$(PYTHON) corners/crossings.py --bench margin
 
 # seeded transient noise of the whole mixer at tt, outside CI, recorded in doc/
 noise-transient:
