@@ -16,8 +16,9 @@ DR-10 come from the first review of the plan, DR-11 to DR-13 from a second one,
 DR-14 to DR-18 from the review of the plan as revised from the first cut's
 figures, DR-19 to DR-28 from a review of the drawn and signed design, and
 DR-29 to DR-33 from a review of the plan for large signals and for drawing the
-remaining blocks. DR-22 and DR-33 belong to the drawing of kobolt_lo,
-kobolt_vgbias and the top cell, and stay open until those are drawn.
+remaining blocks, and DR-43 to DR-46 from a review of the landed design after
+the large-signal work. The top cell that DR-33 also names is not drawn yet, so
+its rows on the extracted top stay open.
 Each fix is in the circuit or the bench named, and no limit was eased.
 
 .. list-table::
@@ -226,8 +227,13 @@ Each fix is in the circuit or the bench named, and no limit was eased.
      - low
      - kobolt_lo puts each Clo's bottom plate on the switch gate, which once
        drawn lowers the LO at the gate by about 2%.
-     - Clo's bottom plate goes on the driven side when kobolt_lo is drawn.
-     - Open until kobolt_lo is drawn and extracted.
+     - Clo's bottom plate is on lop and lon in kobolt_lo, and the cell is
+       drawn and extracted.
+     - The lo_swing row of signoff/kobolt_core.toml, 0.951 to 0.963 of the
+       LO at lop reaching the gate of the extracted pair. In the trim bench
+       at tt the gate swing rose from 0.5002 to 0.5057 V once the drawn cell
+       replaced the schematic, so the LO source was lowered by 1.1%
+       (note 36).
    * - DR-23
      - medium
      - The model's memoryless case zeroed C_p alone, while C_d through Cc and
@@ -312,6 +318,43 @@ Each fix is in the circuit or the bench named, and no limit was eased.
      - high
      - Once kobolt_lo and kobolt_vgbias are drawn, a slip typed into their
        schematics or caught by LVS no longer reaches a row.
-     - Circuit faults become resistor-length slips in drawn cells or slips in
-       cells/kobolt.sp.
-     - Open until kobolt_lo and kobolt_vgbias are drawn.
+     - Circuit faults are slips in cells/kobolt.sp. A resistor drawn at the
+       wrong length was tried first and fails LVS, because LVS compares the
+       W and L of res_high_po (note 35).
+     - The faults of signoff/kobolt.toml: both LO inputs on lop takes noise
+       to 21,676 to 46,278 nV/rtHz at all twelve points, and the
+       transconductor's cs pin on vss takes the gain to -49.3 to -56.2 dB at
+       all twelve points (extracted cells). The top cell's rows stay open.
+   * - DR-43
+     - medium
+     - The bias amplifier's tail cascode is in triode at 1.62 V when cold,
+       because the tail sits near 1.40 V.
+     - The tail has no cascode, and the input pair is w = 16 um, which lowers
+       the tail node (notes 32 and 34).
+     - The vgbias_margin row of signoff/kobolt.toml at every corner, -40 and
+       85 C, 1.62 and 1.98 V: 69.7 mV or more. The 40 samples at ss, -40 C,
+       1.62 V, run once: lowest -19.0 mV, 5 below 50 mV, listed in
+       signoff/pending.
+   * - DR-44
+     - medium
+     - The reference cascode is in triode at ff, 85 C, because Rcas drops
+       0.45 V there.
+     - Mirror units at l = 2 um, cascode units of w = 40 um at l = 0.5 um,
+       and Rcas shortened to l = 1.6 um (note 33). A longer Rcas of about
+       6.5 kohm cannot serve both devices.
+     - The vgbias_margin row, and ``make crossings-margin``: 53.2 mV or more
+       at the four crossings. xpref keeps 86.2 mV at ss, -40 C, 1.62 V.
+   * - DR-45
+     - low
+     - The NMOS pass-gate tree sits at threshold at ss, -40 C, 1.62 V.
+     - The 62 pass gates are nfet_01v8_lvt.
+     - The stability bench breaks the loop at codes 0 and 31 (DR-46), and
+       the dac_steps row of signoff/kobolt_core.toml reads every code step.
+   * - DR-46
+     - low
+     - The stability bench breaks the bias loop only at the trimmed code
+       and 8 codes either side.
+     - It also breaks the loop at codes 0 and 31, at whatever V_G they give,
+       with 0 and 200 pF on the tester ports.
+     - The stability row: 69.5 deg or more at every corner, -40 and 85 C,
+       1.62 and 1.98 V.

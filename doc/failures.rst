@@ -459,7 +459,7 @@ less the V_GS of xsinkcas, where ncas comes from the small cascode bias stack
 of kobolt_gm. Widening xsinkcas raised the lowest sample to 17 mV but took
 the slow and fast corners at 85 C to 48.4 to 50.0 mV, and widening or
 shortening xsinkreg to compensate lowered them further, so both were
-reverted. The record of the final cell is in the README, section 3.2, and the
+reverted. The record of the final cell is in the README, section 2.2, and the
 samples stand open in signoff/pending.
 
 35. Resistor-length slips are seen by LVS
