@@ -30,9 +30,10 @@ voltage that a 5-bit res_high_po string sets. A code chosen per die at wafer
 test sets eta to 0.30, and V_G then follows the threshold over temperature and
 supply.
 
-kobolt_gm, kobolt_pair and kobolt_load are drawn, extracted and simulated from
-their extraction (capacitance only). kobolt_lo and kobolt_vgbias are simulated
-from their schematics with estimated wire loads. The vg pin for the tester is a
+All five blocks, kobolt_gm, kobolt_pair, kobolt_lo, kobolt_vgbias and
+kobolt_load, are drawn, extracted and simulated from their extraction
+(capacitance only), and no row simulates a block from its schematic. The top
+cell that joins them is not drawn yet. The vg pin for the tester is a
 branch of its own, a 20 kohm res_high_po from the V_G node, so that the
 tester's probe stays outside the bias loop. Every figure below names the
 netlist it comes from and the run that made it.
@@ -112,10 +113,10 @@ and supply at each corner as listed in section 4. The LO is 1 GHz, the RF tone
 The table below gives every row of the specification at each corner, with the
 least and greatest figure over the row's temperatures and supplies and the
 margin to the nearer limit. It comes from ``signoff run signoff/kobolt.toml``
-in a run of ``.ci/run`` on a clean clone of commit 0e7f46a, with the drawn
-cells extracted. The tables and plots were drawn from a run of the same
-command on the working tree at commit e67262e with the large-signal bench
-added, whose figures equal those of the CI run in every row that both hold. The gain, duty-cycle,
+in a run of ``.ci/run`` on a clean clone of commit RUNCOMMIT, with every block
+extracted. The tables and plots were drawn from a run of the same command on
+the working tree of commit 355a128, which holds the same circuits, layouts and
+benches, and whose figures equal those of the CI run. The gain, duty-cycle,
 supply-current, stability and start-up figures are transistor-level results.
 The noise figure is a model estimate from .noise at 16 frozen LO phases (see
 section 6), and model_cg compares the model's gain with a transistor
@@ -160,6 +161,10 @@ The rows and their temperatures and supplies are:
      - -40 and 85 C, 1.62 and 1.98 V
    * - startup
      - settling of V_G and supply current after the supply ramp
+     - -40 and 85 C, 1.62 and 1.98 V
+   * - vgbias_margin
+     - lowest V_DS - V_DSAT of the bias generator's conducting devices, at
+       least 50 mV (the project's own row); 69.7 to 99.3 mV
      - -40 and 85 C, 1.62 and 1.98 V
 
 .. image:: kobolt_corners.png
@@ -240,7 +245,7 @@ its gate swing, and reads gm3, the admittance at d, Cc, Rs and C_p from AC runs
 of the extracted kobolt_gm and kobolt_pair, and RL and the IF capacitance from
 the extracted kobolt_load with the 0.2 pF next stage. Nothing is typed in. The
 elements of the typical run (tt, 27 C, 1.8 V, ``make datasheet``, a design
-run on the working tree of commit e67262e, extracted core) are:
+run on the working tree of commit 4cebc1e, every block extracted) are:
 
 .. include:: tables/elements.rst
 
@@ -314,7 +319,7 @@ At the typical point the model gives alpha 0.076 and beta 3.2 uS as extracted,
 and 0.239 and 0 memoryless. The eta of each row is set through V_G from
 eta = 1/2 - arcsin((V_T - V_G)/A_LO)/pi, with V_T taken where a switch
 conducts 10% of its conductance at the LO crest. At the trimmed bias this
-gives eta = 0.307 at the typical point, against 0.2995 to 0.305 from the trim
+gives eta = 0.307 at the typical point, against 0.2993 to 0.3048 from the trim
 bench at tt in the sign-off run of section 4. The sweep comes from the model
 run of section 6.1.
 
@@ -341,7 +346,7 @@ only where IM3 rises 3 +/- 0.3 dB per dB. IIP2 uses the same tones and levels
 with IM2 at 2 MHz in the differential output and a 5 mV offset source in series
 with the M1 gate, a bench stimulus that stands for the switches' mismatch. The
 common-mode IM2 is read at 2 MHz on (ifp + ifn)/2. The figures below come from
-the large-signal bench in the CI run of section 4 (extracted core). They are
+the large-signal bench in the CI run of section 4 (every block extracted). They are
 the project's own stretch rows, printed and gating nothing.
 
 .. list-table::
@@ -353,27 +358,27 @@ the project's own stretch rows, printed and gating nothing.
      - ff, -40 C, 1.62 V
      - target
    * - input P1dB
-     - 33.4 mV (-19.5 dBm)
-     - 25.8 mV (-21.8 dBm)
-     - 26.8 mV
+     - 33.3 mV (-19.6 dBm)
+     - 26.6 mV (-21.5 dBm)
+     - 27.5 mV (-21.2 dBm)
      - 35 mV (-19.1 dBm)
    * - IIP3
      - -9.8 dBm
-     - -11.8 dBm
      - -11.6 dBm
+     - -11.4 dBm
      - -10 dBm
    * - IM3 slope
-     - 3.13
-     - 3.10
      - 3.12
+     - 3.11
+     - 3.10
      - 3 +/- 0.3
    * - IIP2, 5 mV gate offset
-     - +31.0 dBm
+     - +31.1 dBm
      -
      -
      - +30 dBm
    * - common-mode IM2 intercept
-     - +9.3 dBm
+     - +9.2 dBm
      -
      -
      -
@@ -388,7 +393,8 @@ The swings at the compression point at tt are -0.18 to +0.23 V at cs and
 +/-0.14 V at each of ifp and ifn, and the mean of cs rises by 15 mV. ifp and
 ifn sit at 0 V DC and swing below ground at the compression point by 0.14 V at
 tt and by up to 0.151 V over every point of doc/large_signal.rst (ss with high
-resistance, -40 C, 1.98 V), so the next stage must accept inputs down to
+resistance, -40 C, 1.98 V, a design run made before kobolt_lo and
+kobolt_vgbias were drawn), so the next stage must accept inputs down to
 -0.16 V about ground and must draw no DC current from them, because RL sets their DC level and any
 current through the pair's drains would put DC current into the switches.
 
@@ -396,8 +402,9 @@ A blocker at LO + 30 MHz desensitises a 1 mV wanted tone at LO + 10 MHz by
 1 dB at 28.8 mV (-20.8 dBm) at tt and ss (-40 C, 1.62 V) and at 24.3 mV
 (-22.3 dBm) at ff (85 C, 1.98 V), while the mean of cs rises by 6 to 9 mV
 (``make blocker``, design runs on the working tree of commit 2f9ff11,
-extracted core, doc/blocker.rst). ``make large-signal`` ran the bench at all
-twelve points and the sixteen crossing points in design runs on the same cells
+extracted core with kobolt_lo and kobolt_vgbias as schematics,
+doc/blocker.rst). ``make large-signal`` ran the bench at all twelve points and
+the sixteen crossing points in design runs on the same cells
 (doc/large_signal.rst). Its lowest P1dB is 25.8 mV (ff, -40 C, 1.98 V), its
 lowest IIP3 -12.6 dBm (sf, -40 C, 1.62 V), and IIP2 at the five tt points lies
 between +30.0 and +31.5 dBm.
@@ -409,23 +416,66 @@ The pair is one row of two-finger islands, the switches sharing cs and the
 replica sharing vrep, so that every finger of M1, M2 and MR has the same
 diffusion lengths on its two sides (0.30 and 0.85 um). M3 and M3c form one
 stacked row of 32 fingers each with the mirror reference in its middle and
-four dummy gates at each end. The sizes of the cells and the wiring
-capacitance of each budgeted net, from ``signoff extract
-signoff/kobolt_core.toml`` and ``python3 -m kobolt.wiring`` in a design run of
-the cells of commit 450ab43, are listed below. The budget holds for the net
-over all drawn cells.
+four dummy gates at each end. kobolt_lo holds its two Clo and two RB in mirror
+image, each Clo with its bottom plate on the driven lop or lon side.
+kobolt_vgbias places its matched mirror units interleaved in one row of
+two-finger islands, its input pair ABBA twice in a well of its own, and the
+fixed part and 31 units of its string in one row with a dummy at each end.
+
+The cells pass DRC in KLayout and Magic and LVS, and each has one row of its
+own on its extracted netlist (``signoff run signoff/kobolt_core.toml``, in the
+CI run of section 4). Their sizes and rows are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - size
+     - area
+     - row, limit
+     - tt
+     - ss
+     - ff
    * - kobolt_gm
      - 102.4 x 96.3 um
+     - 9861 um^2
+     - |Z_d| at 1 GHz, at least 800 ohm
+     - 1897 ohm
+     - 1708 ohm
+     - 1993 ohm
    * - kobolt_pair
      - 23.9 x 8.6 um
+     - 206 um^2
+     - switch on-resistance, at most 150 ohm
+     - 73 ohm
+     - 53 ohm
+     - 108 ohm
+   * - kobolt_lo
+     - 60.6 x 34.8 um
+     - 2110 um^2
+     - LO at the gate over LO at lop, at least 0.92
+     - 0.958
+     - 0.963
+     - 0.951
+   * - kobolt_vgbias
+     - 94.6 x 84.4 um
+     - 7982 um^2
+     - largest code-step deviation from the mean step, at most 2 mV
+     - 0.03 mV
+     - 0.03 mV
+     - 0.30 mV
    * - kobolt_load
      - 29.2 x 38.5 um
+     - 1124 um^2
+     - IF pole, 50 to 200 MHz
+     - 69 MHz
+     - 78 MHz
+     - 64 MHz
+
+The wiring capacitance of each budgeted net, from ``signoff extract
+signoff/kobolt_core.toml`` and ``python3 -m kobolt.wiring`` in a design run of
+the cells of commit 355a128, is listed below. The budget holds for the net
+over all drawn cells.
 
 .. list-table::
    :header-rows: 1
@@ -433,11 +483,13 @@ over all drawn cells.
    * - net
      - kobolt_gm
      - kobolt_pair
+     - kobolt_lo
      - kobolt_load
      - total
      - budget
    * - d
      - 28.5 fF
+     -
      -
      -
      - 28.5 fF
@@ -446,24 +498,29 @@ over all drawn cells.
      - 37.1 fF
      - 18.9 fF
      -
+     -
      - 56.1 fF
      - 50 fF
    * - gp, gn
      -
      - 8.5, 8.2 fF
+     - 11.5 fF
      -
-     - 8.5, 8.2 fF
+     - 20.0, 19.7 fF
      - 30 fF
    * - ifp, ifn
      -
      - 16.1 fF
+     -
      - 5.8 fF
      - 21.8 fF
      - 30 fF
 
 cs misses its budget as extracted. 10.7 fF of it is one capacitor to d that
 Magic places under the met4 strip of Cc's top plate, in parallel with the 3 pF
-of Cc. The model takes C_p from the extracted cells and holds this wiring.
+of Cc. Likewise 8.6 fF of kobolt_lo's share of each gate net lies in parallel
+with Clo. The model takes C_p from the extracted cells and holds this wiring.
+The wiring between the blocks is not extracted until the top cell is drawn.
 
 .. image:: kobolt_gm.png
    :alt: kobolt_gm layout
@@ -471,20 +528,26 @@ of Cc. The model takes C_p from the extracted cells and holds this wiring.
 .. image:: kobolt_pair.png
    :alt: kobolt_pair layout
 
+.. image:: kobolt_lo.png
+   :alt: kobolt_lo layout
+
+.. image:: kobolt_vgbias.png
+   :alt: kobolt_vgbias layout
+
 .. image:: kobolt_load.png
    :alt: kobolt_load layout
-
-The cells pass DRC in KLayout and Magic and LVS, and their own rows
-(``signoff run signoff/kobolt_core.toml``) are given in the README.
 
 9 Verification
 ==============
 
 Two circuit faults and one layout fault are planted by ``signoff run`` in a
-copy of the project, and each must fail its row or check. Both circuit faults
-sit in blocks that stay schematic, because a slip in a drawn cell's schematic
-is seen only by LVS. The figures below come from the fault runs of the
-sign-off run of section 4, at all 12 points of each row.
+copy of the project, and each must fail its row or check. Every block is drawn,
+so a slip in a block's schematic is seen only by LVS, and LVS also compares the
+length of every resistor. Both circuit faults are therefore slips in the top
+level cells/kobolt.sp, which the gain, model and start-up benches include. The
+figures below come from the fault runs of the sign-off run of section 4, and
+for the second fault from a design run of the gain bench at all 12 points on
+the working tree of commit 8a17594 with the patch applied.
 
 .. list-table::
    :header-rows: 1
@@ -492,13 +555,15 @@ sign-off run of section 4, at all 12 points of each row.
    * - fault
      - slip
      - caught by
-   * - lo_cap_on_lop
-     - second LO capacitor's top plate on lop in kobolt_lo, both gates in phase
-     - noise row, 20600 to 45083 nV/rtHz
-   * - miller_cap_tenth
-     - bias amplifier's Miller capacitor at a tenth of its width in
-       kobolt_vgbias
-     - stability row, 25.4 to 31.2 deg
+   * - lo_inputs_on_lop
+     - both LO inputs of the LO block joined to lop in cells/kobolt.sp, both
+       gates in phase
+     - noise row, 21676 to 46278 nV/rtHz at all 12 points
+   * - gm_cs_on_vss
+     - the transconductor's cs pin typed as vss in cells/kobolt.sp, Cc
+       grounded
+     - function_tt row, -52.3 dB at tt; the cg row reads -49.3 to -56.2 dB at
+       all 12 points
    * - pair_replica_drain
      - one replica island's drain on the ifn strap in the pair's layout
      - LVS of kobolt_pair
