@@ -570,15 +570,16 @@ the working tree of commit 8a17594 with the patch applied.
 
 The process crossings that the corners leave out (ss with high resistance, ff
 with low resistance, sf and fs, each at -40 and 85 C and 1.62 and 1.98 V) were
-run outside CI on the extracted core by ``make crossings`` on the working tree
-of commit 2f9ff11 (doc/crossings.rst). Every row held there: conversion gain
-of at least 16.27 dB (fs, 85 C, 1.62 V), trimmed eta of 0.283 to 0.312, phase
-margin of at least 74.8 deg, start-up within 3.70 us, supply current of at
-most 0.966 mA, noise estimate of 1.58 to 2.50 nV/rtHz and model_cg of 0.12 to
-0.24 dB. The kobolt_gm deck read |Z_d| of 1607 to 2078 ohm and I(M3)/(16 ibias)
-of 0.968 to 1.017. The schematic crossings (doc/crossings_schematic.rst) and
-the model bench alone at the crossings (doc/crossings_model.rst) were last run
-on the former balance, M3 of 64 fingers and RL of 1.5 kohm.
+run outside CI with every block extracted by ``make crossings`` on commit
+4cebc1e (doc/crossings.rst). Every row held there: conversion gain of at least
+16.26 dB (fs, 85 C, 1.62 V), trimmed eta of 0.284 to 0.315, phase margin of at
+least 68.8 deg, start-up within 3.59 us, supply current of at most 0.966 mA,
+noise estimate of 1.58 to 2.50 nV/rtHz, model_cg of 0.12 to 0.24 dB and a
+saturation margin in the bias generator of at least 53.2 mV. The schematic
+crossings (doc/crossings_schematic.rst) and the model bench alone at the
+crossings (doc/crossings_model.rst) were run on commit 80bd3b0, after the bias
+generator's headroom was mended and before kobolt_lo and kobolt_vgbias were
+drawn, and every row held there too.
 
 The frozen-phase noise estimate was checked at tt against a seeded transient
 of the whole mixer on the extracted core, recorded in doc/noise_transient.rst
