@@ -43,7 +43,7 @@ extracted.
 ## 2 Results
 
 The figures below come from `signoff run signoff/kobolt.toml` in a run of
-`.ci/run` on a clean clone of commit RUNCOMMIT (RUNTIME on 8 cores). In it
+`.ci/run` on a clean clone of commit c517b03 (22 min 23 s on 8 cores). In it
 every block, kobolt_gm, kobolt_pair, kobolt_lo, kobolt_vgbias and kobolt_load,
 is simulated from its extracted layout (capacitance only), and no block from
 its schematic. The code of each run is trimmed at 27 C and 1.8 V by the tester
@@ -330,8 +330,8 @@ The tests of the tester procedure, the measurements, the layout and the model:
 
 `make bench BENCH=trim CORNER=ss` runs any bench at one corner, and
 `make signoff` runs the whole sign-off of the mixer as CI does. `.ci/run` runs
-the tests, the layout and both sign-off configurations, in RUNTIME on 8 cores
-on commit RUNCOMMIT.
+the tests, the layout and both sign-off configurations, in 22 min 23 s on 8 cores
+on commit c517b03.
 
 The make targets below run outside CI, and each records its output in `doc/`.
 
