@@ -5,7 +5,7 @@
 import math
 import sys
 
-from kobolt import measure, tester
+from kobolt import measure, tester, wiring
 from kobolt.ngspice import SimulationError
 from kobolt.rig import (GAIN_WINDOW, IBIAS, LO_FREQUENCY, LO_GATE, RF_FREQUENCY, RF_SOURCE, Rig, deck, environment,
                         gain_transient, report)
@@ -16,7 +16,7 @@ DRAIN_VOLTS = 0.01
 # loop probes
 CODE_SPREAD = 8           # codes either side of the trimmed one, the mismatch spread at one corner
 VG_OPERATING = 0.1        # lowest V_G at which the bias amplifier is not railed
-EXTREME_CODES = (0, 31)   # broken at any V_G, because code 31 asks for about 0.06 V at ff hot
+EXTREME_CODES = (0, tester.CODES - 1)   # broken at any V_G, because code 31 asks for about 0.06 V at ff hot
 AC_POINTS, AC_START, AC_STOP = 50, 1e3, 10e9
 METER_LOAD = 200e-12      # tester's probe and meter on each of vg and vrep
 
@@ -197,16 +197,9 @@ def stability_bench(setting):
 
 def cell_devices(netlist, cell):
     """(instance, drain, gate, source, model) of each MOSFET in one subcircuit of a netlist."""
-    lines, inside, devices = [], False, []
-    for raw in open(netlist).read().split("\n"):
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    inside, devices = False, []
+    for _, line in wiring.statements(open(netlist).read(), str(netlist)):
         words = line.lower().split()
-        if not words:
-            continue
         if words[0] == ".subckt":
             inside = words[1] == cell
         elif words[0] == ".ends":

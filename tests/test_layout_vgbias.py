@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "kobolt_vgbias.sp"
+
+sys.path.insert(0, str(ROOT / "layout"))
 import vgbias  # noqa: E402
 
 
@@ -47,9 +50,20 @@ def test_every_matched_finger_has_the_same_diffusion_lengths(group):
     assert matched_lengths(row, size, devices) == pytest.approx((end, inner))
 
 
+def schematic_fingers():
+    """nf of every device in cells/kobolt_vgbias.sp, 1 where none is given."""
+    counts = {}
+    for line in SCHEMATIC.read_text().splitlines():
+        if line.startswith("x"):
+            words = line.split("$")[0].split()
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            counts[words[0]] = int(sizes.get("nf", 1))
+    return counts
+
+
 def test_finger_counts_follow_the_schematic():
-    counts = {"xpref": 10, "xrep": 4, "xstr": 1, "xtail": 1, "xsource": 2,
-              "xinm": 4, "xinp": 4, "xloada": 1, "xloadb": 1}
+    counts = schematic_fingers()
+    assert all(device in counts for group in vgbias.MATCHED.values() for device in group[2])
     for row, size, _ in vgbias.MATCHED.values():
         for device, fingers in diffusion_lengths(row, size).items():
             if device in counts:
