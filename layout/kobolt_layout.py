@@ -12,21 +12,36 @@ from gm import draw_gm
 from lo import draw_lo
 from load import draw_load
 from pair import draw_pair
+from top import draw_top
 from vgbias import draw_vgbias
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def write(cell, folder):
+    path = folder / f"{cell.name}.gds"
+    cell.write(str(path))
+    print(f"{path.relative_to(ROOT)}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+
+
 def main():
     folder = ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_gm, draw_pair, draw_lo, draw_vgbias, draw_load):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout)
-        path = folder / f"{cell.name}.gds"
-        layout.write(str(path))
-        print(f"{path.relative_to(ROOT)}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+    blocks = (draw_gm, draw_pair, draw_lo, draw_vgbias, draw_load)
+
+    # each block alone, then the top with its own copies of them
+    for draw in blocks:
+        layout = new_layout()
+        write(draw(layout), folder)
+    layout = new_layout()
+    cells = {cell.name: cell for cell in (draw(layout) for draw in blocks)}
+    write(draw_top(layout, cells), folder)
     return 0
 
 
