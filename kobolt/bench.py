@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import sys
+from pathlib import Path
 
 from kobolt import measure, tester, wiring
 from kobolt.ngspice import SimulationError
-from kobolt.rig import (GAIN_WINDOW, IBIAS, LO_FREQUENCY, LO_GATE, RF_FREQUENCY, RF_SOURCE, Rig, deck, environment,
-                        gain_transient, report)
+from kobolt.rig import (GAIN_WINDOW, IBIAS, LO_FREQUENCY, LO_GATE, RF_FREQUENCY, RF_SOURCE, TOP_LEVEL, Rig, deck,
+                        environment, gain_transient, report)
 
 UNTRIMMED_CODE = 16
 DRAIN_VOLTS = 0.01
@@ -24,6 +26,13 @@ METER_LOAD = 200e-12      # tester's probe and meter on each of vg and vrep
 COUPLING = "@c.xdut.xgm.xcc.c1[i]"
 M3 = "@m.xdut.xgm.xm3.msky130_fd_pr__nfet_01v8"
 MIRROR_RATIO = 16        # M3 fingers over the two reference units
+
+# drawn top probes
+# The extracted top is one flat subcircuit, in which a block's net keeps its
+# path with an underscore.
+TOP_GATE    = "xdut.xgm_g3"
+LO_GATES    = {"gp": "xdut.gp", "gn": "xdut.gn"}
+BLOCKS_ONLY = "kobolt_blocks"
 
 
 # ----------------------------------------------------------------------------
@@ -113,6 +122,60 @@ def gain_bench(setting):
         report("k", abs(coupling) / (gm3 * abs(gate)))
         report("m3_ratio", id3 / (MIRROR_RATIO * IBIAS))
         report("gm3_ms", gm3 * 1e3)
+
+
+# ----------------------------------------------------------------------------
+# drawn top
+# ----------------------------------------------------------------------------
+
+def _blocks_deck(setting):
+    """The gain deck on the extracted blocks joined by cells/kobolt.sp alone, under another name."""
+    text = TOP_LEVEL.read_text()
+    text = re.sub(r"^\.subckt kobolt ", f".subckt {BLOCKS_ONLY} ", text, count=1, flags=re.MULTILINE)
+    text = re.sub(r"^\.ends kobolt\b", f".ends {BLOCKS_ONLY}", text, count=1, flags=re.MULTILINE)
+    if BLOCKS_ONLY not in text:
+        raise SystemExit(f"bench: no subcircuit kobolt in {TOP_LEVEL}")
+    path = Path(setting["folder"]) / f"{BLOCKS_ONLY}.sp"
+    path.write_text(text)
+
+    bench, count = re.subn(r"^(xdut .*) kobolt$", rf"\1 {BLOCKS_ONLY}", deck("gain", setting, path, RF_SOURCE),
+                           flags=re.MULTILINE)
+    if count != 1:
+        raise SystemExit("bench: the gain deck has no single kobolt instance")
+    return bench
+
+
+def _lo_at_gates(time, data):
+    start, stop = GAIN_WINDOW
+    return {net: abs(measure.tone(time, data[probe], LO_FREQUENCY, start, stop)) for net, probe in LO_GATES.items()}
+
+
+def top_bench(setting):
+    rig = Rig(deck("gain", setting, rf=RF_SOURCE), setting["folder"])
+    code, trimmable = rig.trim()
+    rig.condition(setting["temp"], setting["vdd"], code)
+    time, data, gain, gate = gain_transient(rig, list(LO_GATES.values()) + ["vsup#branch"], gate=TOP_GATE)
+    start, stop = GAIN_WINDOW
+    idd = -measure.average(time, data["vsup#branch"], start, stop)
+    top = _lo_at_gates(time, data)
+
+    # The blocks alone run at the top's code, so that only the wiring differs.
+    rig.load(_blocks_deck(setting), "blocks")
+    rig.condition(setting["temp"], setting["vdd"], code)
+    time, data, blocks_gain, _ = gain_transient(rig, list(LO_GATES.values()))
+    blocks = _lo_at_gates(time, data)
+    shift, worst = measure.largest_shift([(net, top[net], blocks[net]) for net in LO_GATES])
+
+    report("cg_db", 20 * math.log10(gain))
+    report("cg_blocks_db", 20 * math.log10(blocks_gain))
+    report("idd_ma", idd * 1e3)
+    report("code", code)
+    report("trimmable", int(trimmable))
+    for net in LO_GATES:
+        report(f"lo_{net}_v", top[net])
+        report(f"lo_{net}_blocks_v", blocks[net])
+    report("lo_shift_pct", shift * 100)
+    print(f"largest LO shift at {worst}")
 
 
 # ----------------------------------------------------------------------------
@@ -252,7 +315,7 @@ def steps_bench(setting):
 
 
 BENCHES = {"gain": gain_bench, "trim": trim_bench, "stability": stability_bench, "margin": margin_bench,
-           "steps": steps_bench}
+           "steps": steps_bench, "top": top_bench}
 
 
 def main(argv):

@@ -220,6 +220,25 @@ def saturation_margins(readings, floor=0.5e-6):
     return min(margins)
 
 
+def largest_shift(readings):
+    """The largest |a / b - 1| among readings, and its name.
+
+    readings holds (name, a, b) for each node, a read with the top's wiring and b
+    with the blocks alone. The shift is signed in the result, so a fall reads
+    negative.
+    """
+    shifts = []
+    for name, value, reference in readings:
+        if not all(isinstance(x, (int, float)) and np.isfinite(x) for x in (value, reference)):
+            raise MeasureError(f"{name}: unreadable amplitudes {value}, {reference}")
+        if not (value > 0 and reference > 0):
+            raise MeasureError(f"{name}: amplitudes must be positive, got {value} and {reference}")
+        shifts.append((value / reference - 1, name))
+    if not shifts:
+        raise MeasureError("no amplitude to compare")
+    return max(shifts, key=lambda item: abs(item[0]))
+
+
 # ----------------------------------------------------------------------------
 # large signals
 # ----------------------------------------------------------------------------

@@ -47,9 +47,14 @@ vt0 trim0 0 dc 0
 
 
 def deck(name, setting, top_level=False, rf=0.0, sources=SOURCES):
-    """benches/NAME.sp with the header, netlists and sources put below its title line."""
+    """benches/NAME.sp with the header, netlists and sources put below its title line.
+
+    top_level is True for cells/kobolt.sp, or the path of another top level.
+    """
     title, _, body = (ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
-    includes = [setting["header"], setting["netlist"]] + ([TOP_LEVEL] if top_level else [])
+    if top_level is True:
+        top_level = TOP_LEVEL
+    includes = [setting["header"], setting["netlist"]] + ([top_level] if top_level else [])
     text = sources % dict(setting, rf=rf)
     return "\n".join([title] + [f'.include "{path}"' for path in includes] + [text, body])
 
@@ -113,13 +118,13 @@ class Rig:
             self.simulator.command("delete all")
 
 
-def gain_transient(rig, extra):
+def gain_transient(rig, extra, gate=GATE):
     """The gain transient: its time, the saved vectors, |v_IF / v_gate| and the gate tone."""
-    time, data = rig.tran(["ifp", "ifn", GATE] + extra, f"{GAIN_STOP:g}", f"{GAIN_STEP:g}")
+    time, data = rig.tran(["ifp", "ifn", gate] + extra, f"{GAIN_STOP:g}", f"{GAIN_STEP:g}")
     start, stop = GAIN_WINDOW
     output = measure.tone(time, data["ifp"] - data["ifn"], IF_FREQUENCY, start, stop)
-    gate = measure.tone(time, data[GATE], RF_FREQUENCY, start, stop)
-    return time, data, abs(output) / abs(gate), gate
+    tone = measure.tone(time, data[gate], RF_FREQUENCY, start, stop)
+    return time, data, abs(output) / abs(tone), tone
 
 
 def environment():

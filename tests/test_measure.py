@@ -295,3 +295,24 @@ def test_dac_steps_flag_a_falling_step():
 def test_dac_steps_fail_on_short_reversed_or_garbled_readings(deltas):
     with pytest.raises(measure.MeasureError):
         measure.dac_steps(deltas)
+
+
+# shift of the LO at the gates with the top's wiring
+def test_largest_shift_reads_a_known_fall_in_either_order():
+    readings = [("gp", 0.495, 0.500), ("gn", 0.490, 0.500)]
+    for order in (1, -1):
+        shift, name = measure.largest_shift(readings[::order])
+        assert shift == pytest.approx(-0.02)
+        assert name == "gn"
+
+
+def test_largest_shift_keeps_its_sign():
+    assert measure.largest_shift([("gp", 0.510, 0.500)])[0] == pytest.approx(0.02)
+    assert measure.largest_shift([("gp", 0.500, 0.510)])[0] == pytest.approx(0.5 / 0.51 - 1)
+
+
+@pytest.mark.parametrize("readings", [[], [("gp", float("nan"), 0.5)], [("gp", 0.5, 0.0)],
+                                      [("gp", "0.5", 0.5)], [("gp", -0.5, 0.5)]])
+def test_largest_shift_fails_without_a_reading(readings):
+    with pytest.raises(measure.MeasureError):
+        measure.largest_shift(readings)
