@@ -5,7 +5,7 @@
 CONFIG  := signoff/kobolt.toml
 PYTHON  ?= python3
 CORNER  ?= tt
-DRAWN   := kobolt_gm kobolt_pair kobolt_lo kobolt_vgbias kobolt_load
+DRAWN   := kobolt_gm kobolt_pair kobolt_lo kobolt_vgbias kobolt_load kobolt
 
 .PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic crossings-model crossings-margin noise-transient balance large-signal blocker clean
 
