@@ -6,8 +6,9 @@ CONFIG  := signoff/kobolt.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 DRAWN   := kobolt_gm kobolt_pair kobolt_lo kobolt_vgbias kobolt_load
+CELLS   ?= kobolt
 
-.PHONY: test gain bench signoff datasheet layout layout-png pending crossings crossings-schematic crossings-model crossings-margin noise-transient balance large-signal blocker clean
+.PHONY: test gain bench signoff datasheet layout layout-png antenna pending crossings crossings-schematic crossings-model crossings-margin noise-transient balance large-signal blocker clean
 
 # unit tests of the tester procedure and measurements
 test:
@@ -67,6 +68,10 @@ datasheet: layout-png
 # drawn cells into build/gds
 layout:
 	$(PYTHON) layout/kobolt_layout.py
+
+# Magic's antenna check on drawn cells: make antenna CELLS="kobolt_gm kobolt_pair"
+antenna: layout
+	$(PYTHON) -m kobolt.antenna $(CELLS)
 
 # committed PNG views of the drawn cells
 layout-png: layout

@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------------
+# test_antenna.py      reading Magic's antenna check output
+# ----------------------------------------------------------------------------
+
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kobolt import antenna
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def case(name, cell):
+    return antenna.read(CASES / f"antenna_{name}.log", cell)
+
+
+# clean runs and extraction warnings
+def test_clean_run_passes():
+    result = case("clean", "kobolt_lo")
+    assert result.violations == []
+    assert result.others == []
+    assert antenna.report(result)[-1] == "kobolt_lo: pass, 0 antenna violations, 0 other feedback entries"
+
+
+def test_extraction_warnings_are_not_violations():
+    result = case("warnings", "kobolt_pair")
+    assert result.violations == []
+    assert [entry.text for entry in result.others] == \
+        ["device missing 1 terminal; connecting remainder to node vss"] * 2
+    lines = antenna.report(result)
+    assert lines[0] == "kobolt_pair: note, 2 x other feedback: device missing 1 terminal; connecting remainder to node vss"
+    assert lines[-1].startswith("kobolt_pair: pass, 0 antenna violations")
+
+
+# violations
+def test_one_violation_exactly():
+    result = case("one", "one")
+    assert len(result.violations) == 1
+    violation = result.violations[0]
+    assert violation.plane == "metal1"
+    assert violation.ratio == 483.121
+    assert violation.limit == 400
+    assert violation.gate == (58, 0, 88, 200)
+    assert violation.antenna == (91, 278, 149, 293)
+    assert violation.nets == ["ga"]
+    assert result.others == []
+
+
+def test_metal_crossing_the_gate_does_not_name_the_net():
+    # the gate tile's own mark carries vss from a strap above it
+    assert case("one", "one").violations[0].nets == ["ga"]
+
+
+def test_report_of_one_violation():
+    lines = antenna.report(case("one", "one"))
+    assert lines == [
+        "one: gate net ga, metal1, ratio 483.121 > limit 400, gate (0.290, 0.000) to (0.440, 1.000) um",
+        "one: FAIL, 1 antenna violations, 0 other feedback entries",
+    ]
+
+
+@pytest.mark.parametrize("order", ["gb_ga", "ga_gb"])
+def test_two_violations_in_either_order(order):
+    result = case(f"two_{order}", "two")
+    found = {violation.nets[0]: violation for violation in result.violations}
+    assert [violation.nets for violation in result.violations] == [[net] for net in order.split("_")]
+    assert (found["gb"].plane, found["gb"].ratio, found["gb"].limit) == ("metal2", 723.222, 400)
+    assert (found["ga"].plane, found["ga"].ratio, found["ga"].limit) == ("metal1", 5123.5, 4487.16)
+    assert found["gb"].gate == (2058, 0, 2088, 200)
+    assert found["ga"].gate == (58, 0, 88, 200)
+    assert found["gb"].instance == "two"
+    assert found["ga"].instance == ""
+
+
+# broken output
+def test_truncated_output_fails():
+    with pytest.raises(antenna.AntennaError, match="ends early"):
+        case("truncated", "one")
+
+
+def test_garbled_violation_fails():
+    with pytest.raises(antenna.AntennaError, match="lacks its ratio or gate"):
+        case("garbled", "one")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(antenna.AntennaError, match="cannot read"):
+        antenna.read(tmp_path / "absent.log", "one")
+
+
+def test_other_cell_fails():
+    with pytest.raises(antenna.AntennaError, match="did not load kobolt_gm"):
+        case("one", "kobolt_gm")
+
+
+def test_cell_absent_from_gds_fails():
+    text = (CASES / "antenna_clean.log").read_text().replace("antenna cell kobolt_lo", "antenna missing kobolt_lo")
+    with pytest.raises(antenna.AntennaError, match="no cell kobolt_lo"):
+        antenna.parse(text, "kobolt_lo")
+
+
+def test_lost_debug_lines_fail():
+    text = (CASES / "antenna_one.log").read_text()
+    text = text[:text.index("Cell: one")]
+    with pytest.raises(antenna.AntennaError, match="do not agree"):
+        antenna.parse(text, "one")
+
+
+def test_violation_without_its_marks_fails():
+    text = (CASES / "antenna_one.log").read_text().replace("antenna box 4 91 278 149 293", "antenna box 4 91 278 149 294")
+    with pytest.raises(antenna.AntennaError, match="antenna rectangle"):
+        antenna.parse(text, "one")
+
+
+def test_wrong_feedback_count_fails():
+    text = (CASES / "antenna_one.log").read_text().replace("antenna feedback 4", "antenna feedback 5")
+    with pytest.raises(antenna.AntennaError, match="5 feedback entries"):
+        antenna.parse(text, "one")
+
+
+def test_unfinished_antennacheck_fails():
+    text = (CASES / "antenna_clean.log").read_text().replace("antennacheck finished.\n", "")
+    with pytest.raises(antenna.AntennaError, match="did not finish"):
+        antenna.parse(text, "kobolt_lo")
+
+
+# running Magic
+def fake_magic(tmp_path, monkeypatch, body):
+    program = tmp_path / "bin" / "magic"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+
+
+@pytest.fixture
+def gds(tmp_path):
+    path = tmp_path / "one.gds"
+    path.write_bytes(b"")
+    return path
+
+
+def test_run_reads_magic_output(tmp_path, gds, monkeypatch):
+    fake_magic(tmp_path, monkeypatch, f"cat {CASES / 'antenna_one.log'}")
+    result = antenna.run("one", gds=gds, scratch=tmp_path / "scratch")
+    assert [(violation.nets, violation.ratio) for violation in result.violations] == [(["ga"], 483.121)]
+    assert "antennacheck debug\nantennacheck\n" in (tmp_path / "scratch" / "antenna.tcl").read_text()
+
+
+def test_magic_exit_status_fails(tmp_path, gds, monkeypatch):
+    fake_magic(tmp_path, monkeypatch, f"cat {CASES / 'antenna_clean.log'}; exit 3")
+    with pytest.raises(antenna.AntennaError, match="status 3"):
+        antenna.run("kobolt_lo", gds=gds, scratch=tmp_path / "scratch")
+
+
+def test_magic_time_out_fails(tmp_path, gds, monkeypatch):
+    fake_magic(tmp_path, monkeypatch, "exec sleep 30")
+    monkeypatch.setattr(antenna, "TIMEOUT", 0.2)
+    with pytest.raises(antenna.AntennaError, match="ran past"):
+        antenna.run("one", gds=gds, scratch=tmp_path / "scratch")
+
+
+def test_magic_not_installed_fails(gds, tmp_path, monkeypatch):
+    monkeypatch.setattr(antenna.shutil, "which", lambda name: None)
+    with pytest.raises(antenna.AntennaError, match="not installed"):
+        antenna.run("one", gds=gds, scratch=tmp_path / "scratch")
+
+
+def test_missing_magicrc_fails(gds, tmp_path):
+    with pytest.raises(antenna.AntennaError, match="nokit"):
+        antenna.run("one", gds=gds, rcfile=Path("/opt/nokit/libs.tech/magic/nokit.magicrc"), scratch=tmp_path)
+
+
+def test_command_fails_on_missing_gds():
+    done = subprocess.run([sys.executable, "-m", "kobolt.antenna", "kobolt_absent"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stdout.startswith("kobolt_absent: ERROR, antenna check could not run:")
+    assert "kobolt_absent.gds does not exist" in done.stdout
