@@ -250,7 +250,10 @@ def run(cell, gds=None, rcfile=MAGICRC, scratch=None):
     if shutil.which("magic") is None:
         raise AntennaError("magic is not installed")
 
+    # An old extraction would hide a failed one from the script's check.
     scratch.mkdir(parents=True, exist_ok=True)
+    for old in scratch.glob("*.ext"):
+        old.unlink()
     script = scratch / "antenna.tcl"
     script.write_text(SCRIPT.format(gds=gds.resolve(), cell=cell, layers=" ".join(LAYERS)))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name]
