@@ -183,3 +183,40 @@ def test_command_fails_on_missing_gds():
     assert done.returncode == 2
     assert done.stdout.startswith("kobolt_absent: ERROR, antenna check could not run:")
     assert "kobolt_absent.gds does not exist" in done.stdout
+
+
+# Magic itself on a drawn gate
+# One 0.15 x 1 um nfet gate carries a met1 wire 0.3 um wide. Its sidewall is
+# about 2 x length x 0.36 um, so 100 um gives a ratio near 480 against the
+# limit of 400 and 50 um near 240.
+def gate_with_wire(path, length):
+    sys.path.insert(0, str(ROOT / "layout"))
+    import klayout.db as db
+    from primitives import box, tap
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("one")
+    box(cell, "diff", 0.0, 0.0, 1.0, 1.0)
+    box(cell, "nsdm", -0.125, -0.125, 1.125, 1.125)
+    box(cell, "poly", 0.425, -0.13, 0.575, 1.6)
+    box(cell, "poly", 0.335, 1.25, 0.665, 1.6)
+    box(cell, "npc", 0.315, 1.23, 0.685, 1.62)
+    box(cell, "licon", 0.415, 1.34, 0.585, 1.51)
+    box(cell, "li", 0.415, 1.26, 0.585, 1.59)
+    box(cell, "mcon", 0.415, 1.34, 0.585, 1.51)
+    box(cell, "met1", 0.35, 1.28, 0.65 + length, 1.58)
+    tap(cell, -1.5, 0.0, -1.0, 1.0)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("length, violates", [(100.0, True), (50.0, False)])
+def test_magic_on_a_gate_with_a_known_wire(tmp_path, length, violates):
+    gate_with_wire(tmp_path / "one.gds", length)
+    result = antenna.run("one", gds=tmp_path / "one.gds", scratch=tmp_path / "scratch")
+    if not violates:
+        assert result.violations == []
+        return
+    assert [violation.plane for violation in result.violations] == ["metal1"]
+    assert result.violations[0].limit == 400
+    assert 440 < result.violations[0].ratio < 530
