@@ -33,7 +33,8 @@ supply.
 All five blocks, kobolt_gm, kobolt_pair, kobolt_lo, kobolt_vgbias and
 kobolt_load, are drawn, extracted and simulated from their extraction
 (capacitance only), and no row simulates a block from its schematic. The top
-cell that joins them is not drawn yet. The vg pin for the tester is a
+cell kobolt that joins them is drawn too, and its own rows simulate it
+extracted as a whole (section 8.1). The vg pin for the tester is a
 branch of its own, a 20 kohm res_high_po from the V_G node, so that the
 tester's probe stays outside the bias loop. Every figure below names the
 netlist it comes from and the run that made it.
@@ -520,7 +521,8 @@ cs misses its budget as extracted. 10.7 fF of it is one capacitor to d that
 Magic places under the met4 strip of Cc's top plate, in parallel with the 3 pF
 of Cc. Likewise 8.6 fF of kobolt_lo's share of each gate net lies in parallel
 with Clo. The model takes C_p from the extracted cells and holds this wiring.
-The wiring between the blocks is not extracted until the top cell is drawn.
+Over the whole top (section 8.1) d carries 28.8 fF, cs 57.3 fF, gp 20.9 fF,
+gn 20.7 fF, ifp 29.2 fF and ifn 29.1 fF.
 
 .. image:: kobolt_gm.png
    :alt: kobolt_gm layout
@@ -536,6 +538,52 @@ The wiring between the blocks is not extracted until the top cell is drawn.
 
 .. image:: kobolt_load.png
    :alt: kobolt_load layout
+
+8.1 Top cell
+------------
+
+The top cell kobolt is 202.3 x 146.8 um (29,703 um^2). kobolt_gm stands at
+the left with rf and ibias at the left edge, the pair sits against Cc with
+kobolt_lo above it and lop and lon at the top edge, symmetric about the pair's
+centre line, and kobolt_load lies to the right, turned so that ifp and ifn
+reach it as mirror images and leave at the right edge. kobolt_vgbias lies
+below the pair, and vdd, vss and the trim pins are at the bottom edge, vrep
+and vg at the right edge. The supply straps are 2 um of met2, which carry
+about 0.5 mA/um.
+
+``signoff run signoff/kobolt_top.toml`` checks the top by DRC in KLayout and
+Magic, LVS against cells/kobolt.sp with the five block schematics, and
+extraction, and simulates the extracted top. The same bench runs the five
+blocks' own extractions joined alone at the same code. The figures below come
+from the CI run of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, limit
+     - point
+     - extracted top
+     - blocks alone
+   * - conversion gain, at least 12 dB
+     - tt, 27 C, 1.8 V
+     - 17.61 dB
+     - 17.64 dB
+   * - conversion gain, at least 12 dB
+     - ss, 85 C, 1.62 V
+     - 15.30 dB
+     - 15.33 dB
+   * - change of the LO amplitude at gp or gn, within 1 %
+     - tt, ss, ff
+     - -0.087, -0.078, -0.098 %
+     - 0.5005, 0.5024, 0.4980 V at gp
+
+Magic's antenna check on the top (``make antenna``) finds no violation, so
+the cells hold no protection diode and the simulated netlists no diode
+capacitance or leakage. The highest ratio in the blocks alone is that of
+nbias in kobolt_gm on met4, 357 against a limit of 400.
+
+.. image:: kobolt.png
+   :alt: kobolt top cell layout
 
 9 Verification
 ==============
@@ -580,6 +628,10 @@ crossings (doc/crossings_schematic.rst) and the model bench alone at the
 crossings (doc/crossings_model.rst) were run on commit 80bd3b0, after the bias
 generator's headroom was mended and before kobolt_lo and kobolt_vgbias were
 drawn, and every row held there too.
+
+The antenna check is the project's own, because signoff does not check
+antennas. It fails on any violation and on any error of its own, and its
+tests run it on a drawn gate whose wire has a known ratio.
 
 The frozen-phase noise estimate was checked at tt against a seeded transient
 of the whole mixer on the extracted core, recorded in doc/noise_transient.rst

@@ -17,8 +17,8 @@ DR-14 to DR-18 from the review of the plan as revised from the first cut's
 figures, DR-19 to DR-28 from a review of the drawn and signed design, and
 DR-29 to DR-33 from a review of the plan for large signals and for drawing the
 remaining blocks, and DR-43 to DR-46 from a review of the landed design after
-the large-signal work. The top cell that DR-33 also names is not drawn yet, so
-its rows on the extracted top stay open.
+the large-signal work. The top cell that DR-33 also names is drawn, and its
+rows run on the extracted top in signoff/kobolt_top.toml.
 Each fix is in the circuit or the bench named, and no limit was eased.
 
 .. list-table::
@@ -324,7 +324,14 @@ Each fix is in the circuit or the bench named, and no limit was eased.
      - The faults of signoff/kobolt.toml: both LO inputs on lop takes noise
        to 21,676 to 46,278 nV/rtHz at all twelve points, and the
        transconductor's cs pin on vss takes the gain to -49.3 to -56.2 dB at
-       all twelve points (extracted cells). The top cell's rows stay open.
+       all twelve points (extracted cells). The rows of
+       signoff/kobolt_top.toml on the extracted top, in the CI run of the
+       README: gain 17.61 dB at tt and 15.30 dB at ss, 85 C, 1.62 V, against
+       17.64 and 15.33 dB for the blocks alone at the same code, and the LO
+       at gp and gn within -0.078 to -0.098 % of the blocks' figure at tt,
+       ss and ff. The top's wiring adds 1 fF to each gate net, so eta moves
+       by well under 0.001. Magic's antenna check on the top finds no
+       violation, so no diode was added.
    * - DR-43
      - medium
      - The bias amplifier's tail cascode is in triode at 1.62 V when cold,

@@ -486,3 +486,15 @@ estimates replaced by the extraction, the trim bench read 0.5057 V of LO at
 the gate at tt, 27 C and 1.8 V, against 0.5002 V before. The open-circuit LO of
 each 50 ohm source was lowered from 0.5284 to 0.5227 V, which gives 0.5002 V
 again.
+
+37. Top routes too close to a MIM and to a via
+==============================================
+
+The first drawing of the top cell failed DRC in two places. The met3 stack
+that joins vga to vg sat 0.4 um above the bottom plate of the Miller
+capacitor in kobolt_vgbias, where a bottom plate needs 1.2 um to unrelated
+met3 and its capm 1.34 um (capm.2b, capm.11). The met3 drop of gp ended at
+the edge of its via2, which needs 0.065 um of met3 around it (m3.4). The stack
+was moved 1.3 um above the plate and both gate drops were lengthened by
+0.1 um, the gn drop with them so that the two stay alike. DRC and LVS then
+passed.

@@ -35,10 +35,11 @@ The mixer has five leaf blocks, joined in `cells/kobolt.sp`.
 ```
 
 kobolt_gm holds the only ibias input diode. kobolt_vgbias connects gates only
-to its mirror line nbias and cascode line ncas. All five blocks are drawn, and
-every row simulates each of them from its extracted layout. The top cell that
-joins them is not drawn yet, so the wiring between the blocks is not
-extracted.
+to its mirror line nbias and cascode line ncas. All five blocks and the top
+cell kobolt that joins them are drawn. Every row of `signoff/kobolt.toml`
+simulates each block from its own extraction, and the rows of
+`signoff/kobolt_top.toml` simulate the extracted top, which adds the wiring
+between the blocks (section 3.1).
 
 ## 2 Results
 
@@ -234,22 +235,26 @@ every res_high_po, so a resistor drawn at the wrong length fails LVS.
 
 The wiring capacitance of each budgeted net is listed below. It is the sum of
 every extracted capacitor that touches the net, to vss and to other nets, from
-`signoff extract signoff/kobolt_core.toml` and `python3 -m kobolt.wiring` in a
-design run on commit 355a128. The budget holds for the net over all drawn
-cells.
+`signoff extract` and `python3 -m kobolt.wiring`, run on each block in
+`signoff/kobolt_core.toml` and on the whole top in `signoff/kobolt_top.toml`
+on commit 4006edf. The budget holds for the net over the whole top.
 
-| net | kobolt_gm | kobolt_pair | kobolt_lo | kobolt_load | total | budget |
-|---|---|---|---|---|---|---|
-| d | 28.5 fF | | | | 28.5 fF | 40 fF |
-| cs | 37.1 fF | 18.9 fF | | | 56.1 fF | 50 fF |
-| gp | | 8.5 fF | 11.5 fF | | 20.0 fF | 30 fF |
-| gn | | 8.2 fF | 11.5 fF | | 19.7 fF | 30 fF |
-| ifp | | 16.1 fF | | 5.8 fF | 21.8 fF | 30 fF |
-| ifn | | 16.1 fF | | 5.8 fF | 21.8 fF | 30 fF |
+| net | kobolt_gm | kobolt_pair | kobolt_lo | kobolt_load | blocks | whole top | budget |
+|---|---|---|---|---|---|---|---|
+| d | 28.5 fF | | | | 28.5 fF | 28.8 fF | 40 fF |
+| cs | 37.1 fF | 18.9 fF | | | 56.1 fF | 57.3 fF | 50 fF |
+| gp | | 8.5 fF | 11.5 fF | | 20.0 fF | 20.9 fF | 30 fF |
+| gn | | 8.2 fF | 11.5 fF | | 19.7 fF | 20.7 fF | 30 fF |
+| ifp | | 16.1 fF | | 5.8 fF | 21.8 fF | 29.2 fF | 30 fF |
+| ifn | | 16.1 fF | | 5.8 fF | 21.8 fF | 29.1 fF | 30 fF |
+
+The top adds 1.2 fF to cs in the met3 link to Cc, about 1 fF to each gate
+net, and 7.3 fF to each IF net in its fan-out to the load, where ifp and ifn
+differ by 0.07 fF.
 
 Of kobolt_lo's 11.5 fF on each gate net, 8.6 fF lies to lop or lon under the
-met4 strip of Clo's top plate, in parallel with Clo, and 2.6 fF to vss. As
-extracted, cs misses its budget by 6.1 fF. Of d and cs, 10.7 fF is one
+met4 strip of Clo's top plate, in parallel with Clo, and 2.6 fF to vss. Over
+the whole top, cs misses its budget by 7.3 fF. Of d and cs, 10.7 fF is one
 capacitor between the two that Magic places under the met4 strip of Cc's top
 plate, where the capm plate lies between the strip and the bottom plate. It
 stands in parallel with the 3 pF of Cc and does not load cs to ground. Without
@@ -270,6 +275,59 @@ loads cost more gain than before: at ss, 85 C and 1.62 V the schematic reads
 ![kobolt_load](doc/kobolt_load.png)
 
 The pictures are made from the GDS by `layout/plot_layout.py` (`make layout-png`).
+
+### 3.1 Top cell
+
+The top cell kobolt places the five blocks by the signal flow
+(`layout/top.py`). kobolt_gm stands at the left with rf entering its Cin on
+met3 and ibias on met4 at the left edge. The pair sits against the bottom
+plate of Cc at the upper right of kobolt_gm, turned so that its gate straps
+face kobolt_lo above it, and lop and lon leave at the top edge on met3,
+16.5 um either side of the pair's centre line. The gate drops from kobolt_lo
+to the pair are drawn alike for gp and gn, and the gate bias runs between them
+down the centre line to the V_G node of kobolt_vgbias, which lies below the
+pair. kobolt_load is turned about its diagonal so that its axis of symmetry is
+the centre line of the pair's IF straps, and ifp and ifn fan out to it as
+mirror images and leave at the right edge on met4. nbias and ncas leave
+kobolt_gm through the top plate strips of Cnb and Cnc into the channel below
+it, and reach kobolt_vgbias with vrep and the five trim lines through the
+channel between the two blocks. The trim pins, vdd and vss are at the bottom
+edge, vrep and vg at the right edge. `tests/test_layout_top.py` checks that
+the gate drops and the IF routes are mirror images.
+
+vdd and vss run as 2 um met2 straps along the bottom edge, and a 2.5 um met3
+riser on the right edge takes vss up to kobolt_load and kobolt_lo. At about
+1 mA they carry 0.5 mA/um, against 2.8 mA/um for met2 at 90 C in the PDK's
+technology LEF.
+
+The top is 202.3 x 146.8 um (29,703 um^2), against 21,283 um^2 for the five
+blocks. `signoff run signoff/kobolt_top.toml` runs DRC in KLayout and Magic,
+LVS against `cells/kobolt.sp` with the five block schematics, extraction, and
+three rows on the extracted top. Its bench also joins the five blocks' own
+extractions by `cells/kobolt.sp` at the same code, so each figure of the top
+stands beside the figure of the blocks alone. The rows below come from the CI
+run of section 2, which ended SIGNOFF PASS for all three configurations.
+
+| row | limit | point | extracted top | blocks alone |
+|---|---|---|---|---|
+| cg_top_tt, conversion gain | >= 12 dB | tt, 27 C, 1.8 V | 17.61 dB | 17.64 dB |
+| cg_top_slow_hot, conversion gain | >= 12 dB | ss, 85 C, 1.62 V | 15.30 dB | 15.33 dB |
+| lo_gate_shift, change of the LO amplitude at gp or gn | within +/-1 % | tt, ss, ff | -0.087 %, -0.078 %, -0.098 % | 0.5005, 0.5024, 0.4980 V at gp |
+
+The top's wiring lowers the LO at the gates by under 0.1 %, which moves eta
+by well under 0.001.
+
+Magic's antenna check (`make antenna`, run by `.ci/run`) reads the top from
+its GDS, extracts it and runs the PDK's antenna rules. It fails on any
+violation and on any error of its own, and `tests/test_antenna.py` runs it on
+a drawn gate whose wire has a known ratio (483 against the limit of 400). The
+top has no antenna violation, so no protection diode was added. On the blocks
+alone the highest ratio is that of nbias in kobolt_gm on met4, 357 against
+400, with the small gate of xmks alone under the top plate strip of Cnb. At
+the top the gate of xsink in kobolt_vgbias joins that net. gp, gn and g3 lie
+under 2 % of their limit in the blocks.
+
+![kobolt top cell](doc/kobolt.png)
 
 ## 4 Ports
 
@@ -310,10 +368,11 @@ a tenth of an LSB.
 
 The project needs the SKY130A PDK under `$PDK_ROOT`, ngspice 45 with its shared
 library, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module,
-and the sign-off command `signoff`, which judges every row and runs DRC, LVS
-and extraction of the drawn cells. Only a run whose last line reads SIGNOFF
-PASS is signed off. Both `signoff run signoff/kobolt.toml` and
-`signoff run signoff/kobolt_core.toml` end SIGNOFF PASS. `signoff/pending`
+Magic for the antenna check, and the sign-off command `signoff`, which judges
+every row and runs DRC, LVS and extraction of the drawn cells. Only a run whose last line reads SIGNOFF
+PASS is signed off. `signoff run` ends SIGNOFF PASS on each of
+`signoff/kobolt.toml` (the specification rows), `signoff/kobolt_core.toml`
+(the blocks) and `signoff/kobolt_top.toml` (the top cell). `signoff/pending`
 lists what is not met, as section 8 describes.
 
 The drawn cells must be built before any bench that simulates them:
@@ -328,10 +387,11 @@ The tests of the tester procedure, the measurements, the layout and the model:
 
     make test
 
-`make bench BENCH=trim CORNER=ss` runs any bench at one corner, and
-`make signoff` runs the whole sign-off of the mixer as CI does. `.ci/run` runs
-the tests, the layout and both sign-off configurations, in 22 min 23 s on 8 cores
-on commit c517b03.
+`make bench BENCH=trim CORNER=ss` runs any bench at one corner,
+`make antenna` runs Magic's antenna check on the top, and `make signoff` runs
+the sign-off of the mixer's rows. `.ci/run` runs the tests, the layout, the
+antenna check and all three sign-off configurations, in CI_TIME on 8 cores on
+commit CI_COMMIT.
 
 The make targets below run outside CI, and each records its output in `doc/`.
 
@@ -371,8 +431,7 @@ under a row that does not fail, so they stand in the list under keys of the
 project's own, each with its best figure. The list also holds three aims of
 the plan that are not limits of the specification and are missed: the trimmed
 eta of the highest slow sample (0.3213 against a target of 0.28 to 0.32), the
-wiring of cs (56.1 fF against a budget of 50 fF), and the saturation margin of
-the bias generator in every mismatch sample (section 2.2). The top cell that
-joins the five blocks is not drawn yet. The datasheet is `doc/datasheet.rst`,
+wiring of cs (57.3 fF over the whole top against a budget of 50 fF), and the saturation margin of
+the bias generator in every mismatch sample (section 2.2). The datasheet is `doc/datasheet.rst`,
 the design review of the plan `doc/design_review.rst`, and the design failures
 met so far are in `doc/failures.rst`.
