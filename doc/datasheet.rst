@@ -114,7 +114,7 @@ and supply at each corner as listed in section 4. The LO is 1 GHz, the RF tone
 The table below gives every row of the specification at each corner, with the
 least and greatest figure over the row's temperatures and supplies and the
 margin to the nearer limit. It comes from ``signoff run signoff/kobolt.toml``
-in a run of ``.ci/run`` on a clean clone of commit c517b03, with every block
+in a run of ``.ci/run`` on a clean clone of commit 4006edf, with every block
 extracted. The tables and plots were drawn from a run of the same command on
 the working tree of commit 355a128, which holds the same circuits, layouts and
 benches, and whose figures equal those of the CI run. The gain, duty-cycle,

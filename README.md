@@ -44,7 +44,7 @@ between the blocks (section 3.1).
 ## 2 Results
 
 The figures below come from `signoff run signoff/kobolt.toml` in a run of
-`.ci/run` on a clean clone of commit c517b03 (22 min 23 s on 8 cores). In it
+`.ci/run` on a clean clone of commit 4006edf (25 min 15 s on 8 cores). In it
 every block, kobolt_gm, kobolt_pair, kobolt_lo, kobolt_vgbias and kobolt_load,
 is simulated from its extracted layout (capacitance only), and no block from
 its schematic. The code of each run is trimmed at 27 C and 1.8 V by the tester
@@ -215,7 +215,7 @@ Miller capacitor and the 5 pF decoupling lie side by side over the devices.
 `signoff run signoff/kobolt_core.toml` checks the five cells: no DRC error in
 KLayout or Magic, an LVS match, extraction, and one row of each cell's own on
 its extracted netlist. The rows below come from the same run of `.ci/run`,
-which ended SIGNOFF PASS for both configurations.
+which ended SIGNOFF PASS for all three configurations.
 
 | cell | size | area | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -390,8 +390,8 @@ The tests of the tester procedure, the measurements, the layout and the model:
 `make bench BENCH=trim CORNER=ss` runs any bench at one corner,
 `make antenna` runs Magic's antenna check on the top, and `make signoff` runs
 the sign-off of the mixer's rows. `.ci/run` runs the tests, the layout, the
-antenna check and all three sign-off configurations, in CI_TIME on 8 cores on
-commit CI_COMMIT.
+antenna check and all three sign-off configurations, in 25 min 15 s on 8 cores
+on commit 4006edf.
 
 The make targets below run outside CI, and each records its output in `doc/`.
 
