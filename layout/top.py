@@ -43,15 +43,15 @@ def draw_top(layout, cells):
     def at(trans, x, y):
         return trans * db.DPoint(x, y)
 
-    def rect(trans, left, bottom, right, top_):
-        return (trans * db.DBox(left, bottom, right, top_))
+    def rect(trans, left, bottom, right, upper):
+        return trans * db.DBox(left, bottom, right, upper)
 
     # ------------------------------------------------------------------------
     # supply straps
     # ------------------------------------------------------------------------
 
-    vdd = box(top, "met2", 0.0, VDD_STRAP[0], RIGHT_EDGE, VDD_STRAP[1])
-    vss = box(top, "met2", 0.0, VSS_STRAP[0], RIGHT_EDGE, VSS_STRAP[1])
+    box(top, "met2", 0.0, VDD_STRAP[0], RIGHT_EDGE, VDD_STRAP[1])
+    box(top, "met2", 0.0, VSS_STRAP[0], RIGHT_EDGE, VSS_STRAP[1])
 
     # vdd from the Cf bottom plate of kobolt_gm and the rail of kobolt_vgbias
     for x in (80.0, 92.0):
@@ -70,7 +70,7 @@ def draw_top(layout, cells):
     box(top, "met3", plate.left, VSS_STRAP[0], plate.right, plate.top)
     via_stack(top, plate.left, VSS_STRAP[0], plate.right, VSS_STRAP[1], "met2", "met3")
     lo_top = lo.disp.y + 3.525
-    riser = box(top, "met3", VSS_RISER[0], VSS_STRAP[0], VSS_RISER[1], lo_top)
+    box(top, "met3", VSS_RISER[0], VSS_STRAP[0], VSS_RISER[1], lo_top)
     via_stack(top, VSS_RISER[0], VSS_STRAP[0], VSS_RISER[1], VSS_STRAP[1], "met2", "met3")
 
     # ------------------------------------------------------------------------
@@ -162,17 +162,15 @@ def draw_top(layout, cells):
     bus = rect(vgbias, 41.27, 29.64, 94.3, 29.96)
     box(top, "met3", channel, bus.bottom - 0.14, channel + 0.6, line.top)
     via_stack(top, channel, bus.bottom - 0.14, channel + 0.6, bus.top + 0.14, "met2", "met3")
-    box(top, "met2", channel, bus.bottom, RIGHT_EDGE, bus.top)
-    vrep = box(top, "met2", bus.right - 0.6, bus.bottom, RIGHT_EDGE, bus.top)
+    vrep = box(top, "met2", channel, bus.bottom, RIGHT_EDGE, bus.top)
 
     # gp and gn from the gate stacks of kobolt_lo, drawn alike
-    drops = {}
     for net, side in (("gp", -1), ("gn", 1)):
         stack = rect(lo, side * 0.88, 29.03, side * 1.48, 31.13)
         strap = rect(pair, 0.0, -1.02, 1.0, -0.70) if net == "gp" else rect(pair, 0.0, -1.62, 1.0, -1.30)
         low = rect(pair, 0.0, -1.02, 1.0, -0.70).bottom - 0.1
-        drops[net] = box(top, "met3", stack.left, low, stack.right, stack.top)
-        cut = box(top, "via2", stack.center().x - 0.1, strap.center().y - 0.1,
+        box(top, "met3", stack.left, low, stack.right, stack.top)
+        box(top, "via2", stack.center().x - 0.1, strap.center().y - 0.1,
                   stack.center().x + 0.1, strap.center().y + 0.1)
         box(top, "met2", stack.left, strap.bottom, stack.right, strap.top)
 
@@ -233,7 +231,7 @@ def draw_top(layout, cells):
     port_label(top, "met2", db.DPoint(1.0, sum(VSS_STRAP) / 2), "vss")
     port_label(top, "met3", db.DPoint(0.3, rf.center().y), "rf")
     port_label(top, "met4", db.DPoint(0.3, ibias.center().y), "ibias")
-    for net, (x, _) in (("lop", (-16.5, 0)), ("lon", (16.5, 0))):
+    for net, x in (("lop", -16.5), ("lon", 16.5)):
         port_label(top, "met3", at(lo, x, -3.2), net)
     for bit, line in trims.items():
         port_label(top, "met1", db.DPoint(line.center().x, VSS_STRAP[0] + 0.2), f"trim{bit}")
