@@ -18,30 +18,32 @@ from vgbias import draw_vgbias
 ROOT = Path(__file__).resolve().parent.parent
 
 
+BLOCKS = (draw_gm, draw_pair, draw_lo, draw_vgbias, draw_load)
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
     return layout
 
 
-def write(cell, folder):
-    path = folder / f"{cell.name}.gds"
-    cell.write(str(path))
-    print(f"{path.relative_to(ROOT)}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+def draw_all():
+    """The five blocks and the top that places them, in one layout."""
+    layout = new_layout()
+    cells = {cell.name: cell for cell in (draw(layout) for draw in BLOCKS)}
+    return layout, cells, draw_top(layout, cells)
 
 
 def main():
     folder = ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
-    blocks = (draw_gm, draw_pair, draw_lo, draw_vgbias, draw_load)
 
-    # each block alone, then the top with its own copies of them
-    for draw in blocks:
-        layout = new_layout()
-        write(draw(layout), folder)
-    layout = new_layout()
-    cells = {cell.name: cell for cell in (draw(layout) for draw in blocks)}
-    write(draw_top(layout, cells), folder)
+    # Each block's file holds that block alone, and the top's file all six.
+    _, cells, top = draw_all()
+    for cell in [*cells.values(), top]:
+        path = folder / f"{cell.name}.gds"
+        cell.write(str(path))
+        print(f"{path.relative_to(ROOT)}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
     return 0
 
 

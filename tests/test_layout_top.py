@@ -19,11 +19,8 @@ IF_AXIS     = top.PAIR_ORIGIN[1] - 3.0
 
 @pytest.fixture(scope="module")
 def drawn():
-    layout = kobolt_layout.new_layout()
-    blocks = (kobolt_layout.draw_gm, kobolt_layout.draw_pair, kobolt_layout.draw_lo,
-              kobolt_layout.draw_vgbias, kobolt_layout.draw_load)
-    cells = {cell.name: cell for cell in (draw(layout) for draw in blocks)}
-    return layout, top.draw_top(layout, cells)
+    layout, _, cell = kobolt_layout.draw_all()
+    return layout, cell
 
 
 def own_shapes(cell, layer, window):
