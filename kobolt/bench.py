@@ -154,7 +154,7 @@ def top_bench(setting):
     rig = Rig(deck("gain", setting, rf=RF_SOURCE), setting["folder"])
     code, trimmable = rig.trim()
     rig.condition(setting["temp"], setting["vdd"], code)
-    time, data, gain, gate = gain_transient(rig, list(LO_GATES.values()) + ["vsup#branch"], gate=TOP_GATE)
+    time, data, gain, _ = gain_transient(rig, list(LO_GATES.values()) + ["vsup#branch"], gate=TOP_GATE)
     start, stop = GAIN_WINDOW
     idd = -measure.average(time, data["vsup#branch"], start, stop)
     top = _lo_at_gates(time, data)

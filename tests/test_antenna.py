@@ -99,10 +99,18 @@ def test_other_cell_fails():
         case("one", "kobolt_gm")
 
 
-def test_cell_absent_from_gds_fails():
-    text = (CASES / "antenna_clean.log").read_text().replace("antenna cell kobolt_lo", "antenna missing kobolt_lo")
-    with pytest.raises(antenna.AntennaError, match="no cell kobolt_lo"):
-        antenna.parse(text, "kobolt_lo")
+@pytest.mark.parametrize("name, cell, old, new, message", [
+    ("clean", "kobolt_lo", "antenna cell kobolt_lo", "antenna missing kobolt_lo", "no cell kobolt_lo"),
+    ("one", "one", "antenna box 4 91 278 149 293", "antenna box 4 91 278 149 294", "antenna rectangle"),
+    ("one", "one", "antenna feedback 4", "antenna feedback 5", "5 feedback entries"),
+    ("clean", "kobolt_lo", "antennacheck finished.\n", "", "did not finish"),
+], ids=["cell absent from the GDS", "violation without its marks", "wrong feedback count",
+        "unfinished antennacheck"])
+def test_damaged_output_fails(name, cell, old, new, message):
+    text = (CASES / f"antenna_{name}.log").read_text()
+    assert old in text
+    with pytest.raises(antenna.AntennaError, match=message):
+        antenna.parse(text.replace(old, new), cell)
 
 
 def test_lost_debug_lines_fail():
@@ -110,24 +118,6 @@ def test_lost_debug_lines_fail():
     text = text[:text.index("Cell: one")]
     with pytest.raises(antenna.AntennaError, match="do not agree"):
         antenna.parse(text, "one")
-
-
-def test_violation_without_its_marks_fails():
-    text = (CASES / "antenna_one.log").read_text().replace("antenna box 4 91 278 149 293", "antenna box 4 91 278 149 294")
-    with pytest.raises(antenna.AntennaError, match="antenna rectangle"):
-        antenna.parse(text, "one")
-
-
-def test_wrong_feedback_count_fails():
-    text = (CASES / "antenna_one.log").read_text().replace("antenna feedback 4", "antenna feedback 5")
-    with pytest.raises(antenna.AntennaError, match="5 feedback entries"):
-        antenna.parse(text, "one")
-
-
-def test_unfinished_antennacheck_fails():
-    text = (CASES / "antenna_clean.log").read_text().replace("antennacheck finished.\n", "")
-    with pytest.raises(antenna.AntennaError, match="did not finish"):
-        antenna.parse(text, "kobolt_lo")
 
 
 # running Magic
