@@ -3,9 +3,9 @@
 * large_signal_offset.sp      second-order intermodulation with an offset
 * ----------------------------------------------------------------------------
 * The mixer is joined from its leaf cells as the top level joins them, with a
-* 5 mV source between the LO coupling and the M1 gate, so that the pair is no
-* longer balanced. The bench command checks that the joins still agree with
-* the top level before it runs.
+* 5 mV source between the LO coupling and the M1 gate that raises the M1 gate.
+* The bench command checks that the joins still agree with the top level
+* before it runs.
 
 .subckt kobolt_offset vdd vss ibias rf lop lon trim4 trim3 trim2 trim1 trim0 ifp ifn vrep vg
 

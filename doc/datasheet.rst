@@ -345,10 +345,11 @@ tones at LO + 10 and LO + 12 MHz at P1dB - 16 dB and P1dB - 10 dB per tone,
 each level its own 600 ns transient read over its last 500 ns, and is given
 only where IM3 rises 3 +/- 0.3 dB per dB. IIP2 uses the same tones and levels
 with IM2 at 2 MHz in the differential output and a 5 mV offset source in series
-with the M1 gate, a bench stimulus that stands for the switches' mismatch. The
-common-mode IM2 is read at 2 MHz on (ifp + ifn)/2. The figures below come from
-the large-signal bench in the CI run of section 4 (every block extracted). They are
-the project's own stretch rows, printed and gating nothing.
+with the M1 gate that raises it, a bench stimulus that stands for one sign of
+the switches' mismatch. The common-mode IM2 is read at 2 MHz on
+(ifp + ifn)/2. The figures below come from the large-signal bench in the CI
+run of section 4 (every block extracted). They are the project's own stretch
+rows, printed and gating nothing.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +374,7 @@ the project's own stretch rows, printed and gating nothing.
      - 3.11
      - 3.10
      - 3 +/- 0.3
-   * - IIP2, 5 mV gate offset
+   * - IIP2, 5 mV offset raising the M1 gate
      - +31.1 dBm
      -
      -
@@ -385,10 +386,14 @@ the project's own stretch rows, printed and gating nothing.
      -
 
 The fast corner when cold has the highest gain and the lowest compression
-point of the twelve points. The IM2 of the differential output rose 2.4 dB per
-dB between the two levels, and IIP2 is taken from the lower one. The
-third-order products below about 4 mV per tone are the circuit's and not a
-numerical floor (doc/failures.rst, note 31).
+point of the twelve points. IIP2 is read on the leaf cells joined without the
+top level's wiring. The IM2 of the differential output rose 2.4 dB per dB
+between the two levels, so the figure is not an intercept. The table gives the
+figure read at the higher level, the lower of the two. The pair is not
+balanced on its own, so IIP2 depends on the offset's sign. With the offset
+lowering the M1 gate, IIP2 misses the +30 dBm target. The bench runs the
+raising sign only. The third-order products below about 4 mV per tone are the
+circuit's and not a numerical floor (doc/failures.rst, note 31).
 
 The swings at the compression point at tt are -0.18 to +0.23 V at cs and
 +/-0.14 V at each of ifp and ifn, and the mean of cs rises by 15 mV. ifp and
@@ -407,8 +412,8 @@ extracted core with kobolt_lo and kobolt_vgbias as schematics,
 doc/blocker.rst). ``make large-signal`` ran the bench at all twelve points and
 the sixteen crossing points in design runs on the same cells
 (doc/large_signal.rst). Its lowest P1dB is 25.8 mV (ff, -40 C, 1.98 V), its
-lowest IIP3 -12.6 dBm (sf, -40 C, 1.62 V), and IIP2 at the five tt points lies
-between +30.0 and +31.5 dBm.
+lowest IIP3 -12.6 dBm (sf, -40 C, 1.62 V), and IIP2 at the five tt points,
+with the offset raising the M1 gate, lies between +30.0 and +31.5 dBm.
 
 8 Layout
 ========

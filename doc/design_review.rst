@@ -16,7 +16,7 @@ DR-10 come from the first review of the plan, DR-11 to DR-13 from a second one,
 DR-14 to DR-18 from the review of the plan as revised from the first cut's
 figures, DR-19 to DR-28 from a review of the drawn and signed design, and
 DR-29 to DR-33 from a review of the plan for large signals and for drawing the
-remaining blocks, and DR-43 to DR-46 from a review of the landed design after
+remaining blocks, and DR-43 to DR-47 from a review of the landed design after
 the large-signal work. The top cell that DR-33 also names is drawn, and its
 rows run on the extracted top in signoff/kobolt_top.toml.
 Each fix is in the circuit or the bench named, and no limit was eased.
@@ -365,3 +365,10 @@ Each fix is in the circuit or the bench named, and no limit was eased.
        with 0 and 200 pF on the tester ports.
      - The stability row: 69.5 deg or more at every corner, -40 and 85 C,
        1.62 and 1.98 V.
+   * - DR-47
+     - medium
+     - The documents gave +31.1 dBm as IIP2 for a 5 mV mismatch of either
+       sign. The offset deck raises the M1 gate only, and the other sign
+       misses +30 dBm.
+     - The figure names its sign and the miss.
+     - signoff/pending.

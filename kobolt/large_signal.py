@@ -273,7 +273,7 @@ def large_signal_bench(setting):
 
     _report_intercept("iip3", "im3", *two_tone_figures(two_tone[:2], 3))
     if typical:
-        # The second-order intercepts take the lower of the two levels, whatever the slope.
+        # The second-order intercepts take the lower of the two levels' figures, whatever the slope.
         _report_intercept("iip2", "im2", *two_tone_figures(two_tone[2:], 2, tolerance=None))
         _report_intercept("im2_cm", "im2_cm", *two_tone_figures(two_tone[2:], 2, common=True, tolerance=None))
     report("code", code)

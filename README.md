@@ -78,14 +78,21 @@ with a 5 mV offset source in one switch's gate path.
 |---|---|---|---|---|---|
 | p1db, input 1 dB compression, one tone at LO + 10 MHz | >= 35 mV (-19.1 dBm) | 33.3 mV | 26.6 mV | 27.5 mV | missed |
 | iip3, tones at LO + 10 and + 12 MHz | >= -10 dBm | -9.8 dBm | -11.6 dBm | -11.4 dBm | met at tt, missed at ff |
-| iip2, same tones, 5 mV gate offset | >= +30 dBm | +31.1 dBm | | | met |
+| iip2, same tones, 5 mV offset raising the M1 gate | >= +30 dBm | +31.1 dBm | | | met for one offset sign, missed for the other |
+
+The IIP2 figure is read on the leaf cells joined without the top level's
+wiring, with the offset raising the M1 gate. IM2 rose 2.4 dB per dB there, so
+the figure is not an intercept. The pair is not balanced on its own, so IIP2
+depends on the offset's sign, and with the offset lowering the M1 gate it
+misses the +30 dBm target. The bench runs the raising sign only.
 
 `make large-signal` and `make blocker` were last run on the cells before
 kobolt_lo and kobolt_vgbias were drawn (design runs, `doc/large_signal.rst`,
 `doc/blocker.rst`). There the lowest P1dB was 25.8 mV (ff, -40 C, 1.98 V), the
-lowest IIP3 -12.6 dBm (sf, -40 C, 1.62 V), IIP2 at the tt points lay between
-+30.0 and +31.5 dBm, and a blocker at LO + 30 MHz desensitised a 1 mV wanted
-tone by 1 dB at 28.8 mV at tt and ss and at 24.3 mV at ff.
+lowest IIP3 -12.6 dBm (sf, -40 C, 1.62 V), IIP2 at the tt points with the
+offset raising the M1 gate lay between +30.0 and +31.5 dBm, and a blocker at
+LO + 30 MHz desensitised a 1 mV wanted tone by 1 dB at 28.8 mV at tt and ss
+and at 24.3 mV at ff.
 
 The ss corner pairs slow devices with low resistance and high capacitance, the
 ff corner fast devices with high resistance and low capacitance. In the same
@@ -428,10 +435,12 @@ logic testbench, no OpenROAD flow and no logic fault.
 large-signal rows of section 2 and eta_untrimmed are stretch rows, which are
 printed as missed in every run and gate nothing. signoff takes no pending row
 under a row that does not fail, so they stand in the list under keys of the
-project's own, each with its best figure. The list also holds three aims of
+project's own, each with its best figure. The list also holds four aims of
 the plan that are not limits of the specification and are missed: the trimmed
 eta of the highest slow sample (0.3213 against a target of 0.28 to 0.32), the
-wiring of cs (57.3 fF over the whole top against a budget of 50 fF), and the saturation margin of
-the bias generator in every mismatch sample (section 2.2). The datasheet is `doc/datasheet.rst`,
-the design review of the plan `doc/design_review.rst`, and the design failures
-met so far are in `doc/failures.rst`.
+wiring of cs (57.3 fF over the whole top against a budget of 50 fF), the
+saturation margin of the bias generator in every mismatch sample
+(section 2.2), and IIP2 with the 5 mV offset lowering the M1 gate (section 2).
+The datasheet is `doc/datasheet.rst`, the design review of the plan
+`doc/design_review.rst`, and the design failures met so far are in
+`doc/failures.rst`.
